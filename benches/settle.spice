@@ -1,0 +1,67 @@
+settle: read settling from the column-select edge to within 2 mV of final, into 5 pF (rows settle, settle_mc)
+* How (design review R7): the whole channel, driven by PWL at {vddd}; hold preset by the frames
+* (reset flush, priming frame, t_int, sampling frame) with pixel 0 dark, pixel 1 over-lit (clamped,
+* the largest step), pixels 2 and 3 in the span (i_bot/2, i_bot). Reads, each RSEL up, CSEL up
+* 100 ns later and held 400 ns so that the final value is defined, then CSEL down, RSEL down 20 ns
+* later: 0 (first read after the frame), 1 (dark -> saturated), 0 (saturated -> dark), 2 and 3
+* (in-span steps), then 100 us with no read (BUS floats, COL falls to VSS), then 2 again.
+* post (lavra.post settle): for each CSEL rising edge, the time until OUT stays within 2 mV of
+* its value at the end of that CSEL window. settle_ns is the worst read; each read prints apart.
+* Also prints hold_span_v (dark minus over-lit hold) at this corner.
+.include benches/conditions.spice
+.include benches/photodiode.spice
+.include spice/column.spice
+.include spice/channel.spice
+.param iph0=0 iph1={i_over} iph2={i_bot/2} iph3={i_bot} iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
+.include benches/channel_fixture.spice
+.include benches/frames.spice
+.param t_r1={t_frame_end+100n}
+.param t_r2={t_r1+600n}
+.param t_r3={t_r2+600n}
+.param t_r4={t_r3+600n}
+.param t_r5={t_r4+600n}
+.param t_r6={t_r5+600n+100u}
+Vl_rsel0 l_rsel0 0 pwl(0 0
++ {t_r1} 0 {t_r1+1n} {vddd} {t_r1+400n+120n} {vddd} {t_r1+400n+121n} 0
++ {t_r3} 0 {t_r3+1n} {vddd} {t_r3+400n+120n} {vddd} {t_r3+400n+121n} 0)
+Vl_rsel1 l_rsel1 0 pwl(0 0
++ {t_r2} 0 {t_r2+1n} {vddd} {t_r2+400n+120n} {vddd} {t_r2+400n+121n} 0)
+Vl_rsel2 l_rsel2 0 pwl(0 0
++ {t_r4} 0 {t_r4+1n} {vddd} {t_r4+400n+120n} {vddd} {t_r4+400n+121n} 0
++ {t_r6} 0 {t_r6+1n} {vddd} {t_r6+400n+120n} {vddd} {t_r6+400n+121n} 0)
+Vl_rsel3 l_rsel3 0 pwl(0 0
++ {t_r5} 0 {t_r5+1n} {vddd} {t_r5+400n+120n} {vddd} {t_r5+400n+121n} 0)
+Vl_rsel4 l_rsel4 0 0
+Vl_rsel5 l_rsel5 0 0
+Vl_rsel6 l_rsel6 0 0
+Vl_rsel7 l_rsel7 0 0
+Vl_rsel8 l_rsel8 0 0
+Vl_rsel9 l_rsel9 0 0
+Vl_rsel10 l_rsel10 0 0
+Vl_rsel11 l_rsel11 0 0
+Vl_rsel12 l_rsel12 0 0
+Vl_rsel13 l_rsel13 0 0
+Vl_rsel14 l_rsel14 0 0
+Vl_rsel15 l_rsel15 0 0
+Vl_csel l_csel 0 pwl(0 0
++ {t_r1+100n} 0 {t_r1+101n} {vddd} {t_r1+100n+400n} {vddd} {t_r1+101n+400n} 0
++ {t_r2+100n} 0 {t_r2+101n} {vddd} {t_r2+100n+400n} {vddd} {t_r2+101n+400n} 0
++ {t_r3+100n} 0 {t_r3+101n} {vddd} {t_r3+100n+400n} {vddd} {t_r3+101n+400n} 0
++ {t_r4+100n} 0 {t_r4+101n} {vddd} {t_r4+100n+400n} {vddd} {t_r4+101n+400n} 0
++ {t_r5+100n} 0 {t_r5+101n} {vddd} {t_r5+100n+400n} {vddd} {t_r5+101n+400n} 0
++ {t_r6+100n} 0 {t_r6+101n} {vddd} {t_r6+100n+400n} {vddd} {t_r6+101n+400n} 0)
+.csparam t_meas={t_frame_end}
+.csparam t_stop={t_r6+600n}
+* gmin 1e-15: see the droop bench (the default is a simulator leak on the floating hold nodes)
+.options method=gear reltol=1e-5 gmin=1e-15
+.save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(l_csel)
+.control
+set num_threads=1
+tran 1n $&t_stop 0 5n
+meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas
+meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas
+let span = dark - lit
+echo "hold_span_v = $&span"
+write settle.raw v(out) v(l_csel)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""lavra: measurement code and model of the lavra-scan readout channel."""

@@ -1,0 +1,168 @@
+"""Post scripts of the lavra-scan benches: `python3 -m lavra.post BENCH`.
+
+Each reads only what its deck wrote in the run folder ($SIGNOFF_DIR) and prints its figures as
+`name = number`. On anything it cannot read or measure it prints no figure and exits non-zero.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lavra import measure
+from lavra.raw import read_traces
+
+SPAN_V = 0.6  # the specification's hold span
+
+
+def _run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise SystemExit("post: SIGNOFF_DIR is not set")
+    return Path(d)
+
+
+def _number(path):
+    text = Path(path).read_text().split()
+    if len(text) != 1:
+        raise ValueError(f"{path}: expected one number, read {text!r}")
+    return float(text[0])
+
+
+def inl(run):
+    """INL of one pixel path: OUT against the forced hold, over the 0.6 V span below dark.
+
+    The deck steps hold down from its dark level every t_step from t_sweep; each point is taken
+    5 ns before the end of its step."""
+    span = _number(run / "hold_span.txt")
+    t_sweep, t_step = (float(x) for x in (run / "inl_steps.txt").read_text().split())
+    tr = read_traces(run / "inl.raw", ["v(out)", "v(hf)"])
+    t = tr["axis"]
+    at = [t_sweep + (k + 1) * t_step - 5e-9 for k in range(25)]
+    hold = np.array([measure.value_at(t, tr["v(hf)"], x) for x in at])
+    out = np.array([measure.value_at(t, tr["v(out)"], x) for x in at])
+    if hold.max() - hold.min() < SPAN_V - 0.026:
+        raise ValueError("inl: the sweep does not cover the 0.6 V span")
+    inl_pct, gain, _ = measure.inl_percent(hold, out)
+    print(f"gain = {gain:.5f}")
+    print(f"offset_v = {out[0] - hold[0]:.5f}")
+    if span < SPAN_V:
+        print(f"post: hold_span_v = {span:.4f} is below the 0.6 V span; inl_pct is not printed",
+              file=sys.stderr)
+        raise SystemExit(1)
+    print(f"inl_pct = {inl_pct:.4f}")
+
+
+BAND_V = 2e-3  # the specification's settling band
+
+
+def _rising_edges(t, v, level):
+    """Times at which v crosses level upwards (linear interpolation)."""
+    above = v > level
+    idx = [i for i in range(1, len(v)) if above[i] and not above[i - 1]]
+    return [t[i - 1] + (t[i] - t[i - 1]) * (level - v[i - 1]) / (v[i] - v[i - 1]) for i in idx]
+
+
+def _falling_edges(t, v, level):
+    return _rising_edges(t, -v, -level)
+
+
+def settle(run):
+    """Settling of each read: from the CSEL rising edge until OUT stays within 2 mV of its value
+    at the end of that CSEL window (the bench holds CSEL long enough to define it)."""
+    tr = read_traces(run / "settle.raw", ["v(out)", "v(l_csel)"])
+    t, out, csel = tr["axis"], tr["v(out)"], tr["v(l_csel)"]
+    level = 0.5 * csel.max()
+    rises, falls = _rising_edges(t, csel, level), _falling_edges(t, csel, level)
+    if len(rises) != 6 or len(falls) != 6:
+        raise ValueError(f"settle: expected 6 reads, found {len(rises)} CSEL rises and {len(falls)} falls")
+    worst = 0.0
+    names = ["first", "dark_to_sat", "sat_to_dark", "in_span_a", "in_span_b", "after_idle"]
+    for name, t_on, t_off in zip(names, rises, falls):
+        keep = (t >= t_on) & (t <= t_off - 1e-9)
+        final = measure.value_at(t, out, t_off - 1e-9)
+        ts = measure.settling_time(t[keep], out[keep], t_on, BAND_V, final=final)
+        print(f"settle_{name}_ns = {ts * 1e9:.2f}")
+        worst = max(worst, ts)
+    print(f"settle_ns = {worst * 1e9:.2f}")
+
+
+def spread(run):
+    """Ten reads of one pixel, each taken at the host's sample instant (CSEL + 199 ns)."""
+    tr = read_traces(run / "spread.raw", ["v(out)", "v(l_csel)"])
+    t, out, csel = tr["axis"], tr["v(out)"], tr["v(l_csel)"]
+    rises = _rising_edges(t, csel, 0.5 * csel.max())
+    if len(rises) != 11:
+        raise ValueError(f"spread: expected 11 reads, found {len(rises)}")
+    reads = [measure.value_at(t, out, r + 199e-9) for r in rises[1:]]
+    for i, v in enumerate(reads, 1):
+        print(f"read{i}_v = {v:.6f}")
+    print(f"first_minus_last_mv = {(reads[0] - reads[-1]) * 1e3:.4f}")
+    print(f"spread_mv = {measure.spread(reads) * 1e3:.4f}")
+
+
+READ_TOL_V = 5e-3   # a read lies within 5 mV of gain x hold + offset of its own row
+LEVEL_STEP_V = 0.040  # the typ bench's in-span hold levels are at least 40 mV apart
+
+
+def typ(run):
+    """The whole channel through the sequencer: holds against photocurrents, reads against rows."""
+    from lavra import host
+    names = ["v(out)", "v(valid)"] + [f"v(xch.xcol.xpix{r}.hold)" for r in range(16)]
+    tr = read_traces(run / "typ.raw", names)
+    t = tr["axis"]
+    # holds just after the sampling frame, before the first read starts
+    t_hold = host.T_ACCEPT_FRAME2 + 880e-9 + 10e-9
+    hold = [measure.value_at(t, tr[f"v(xch.xcol.xpix{r}.hold)"], t_hold) for r in range(16)]
+    frac = {r: host.photocurrent_fraction(r) for r in range(16)}
+    in_span = sorted((r for r in range(16) if frac[r] is not None), key=lambda r: frac[r])
+    hold_errors = 0
+    for lo, hi in zip(in_span, in_span[1:]):  # hi has more light: its hold lies lower
+        step = hold[lo] - hold[hi]
+        if step < LEVEL_STEP_V:
+            hold_errors += 1
+            print(f"post: rows {lo} -> {hi}: hold step {step * 1e3:.1f} mV (< 40 mV)", file=sys.stderr)
+    dark_row = in_span[0]
+    span = hold[dark_row] - hold[host.OVERLIT_ROW]
+    # reads: OUT 30 ns after each valid rise (valid is high CSEL+160..CSEL+200 ns)
+    rises = _rising_edges(t, tr["v(valid)"], 0.5 * tr["v(valid)"].max())
+    if len(rises) != len(host.READS):
+        raise ValueError(f"typ: {len(rises)} valid pulses for {len(host.READS)} reads asked")
+    reads = [measure.value_at(t, tr["v(out)"], x + 30e-9) for x in rises]
+    first = {}
+    for row, v in zip(host.READS, reads):
+        first.setdefault(row, v)
+    xs = np.array([hold[r] for r in in_span])
+    ys = np.array([first[r] for r in in_span])
+    gain, offset = measure.best_fit_line(xs, ys)
+    wrong = 0
+    for i, (row, v) in enumerate(zip(host.READS, reads)):
+        print(f"read{i + 1}_row{row}_v = {v:.5f}")
+        if row == host.OVERLIT_ROW:
+            ok = v < min(ys) - LEVEL_STEP_V * gain / 2
+        else:
+            pred = {r: gain * hold[r] + offset for r in in_span}
+            nearest = min(pred, key=lambda r: abs(pred[r] - v))
+            ok = abs(v - pred[row]) <= READ_TOL_V and nearest == row
+        if not ok:
+            wrong += 1
+            print(f"post: read {i + 1} of row {row} gave {v:.4f} V", file=sys.stderr)
+    for r in range(16):
+        print(f"hold{r}_v = {hold[r]:.5f}")
+    print(f"gain = {gain:.5f}")
+    print(f"hold_errors = {hold_errors}")
+    print(f"hold_span_v = {span:.4f}")
+    print(f"wrong_reads = {wrong}")
+
+
+BENCHES = {"inl": inl, "settle": settle, "spread": spread, "typ": typ}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m lavra.post {{{'|'.join(BENCHES)}}}")
+    BENCHES[argv[1]](_run_dir())
+
+
+if __name__ == "__main__":
+    main(sys.argv)

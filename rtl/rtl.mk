@@ -1,0 +1,43 @@
+# lavra-scan RTL: the sequencer, its Icarus testbench and its lint. Included by the top
+# Makefile; paths are relative to the project's root.
+#   make rtl        build/rtl/sequencer.vvp, the compiled sequencer that d_cosim runs
+#   make rtl-lint   verilator --lint-only -Wall and iverilog -g2012 -Wall, both clean
+#   make rtl-check  runs rtl/tb/sequencer_tb.sv and prints `failures = N` (N failed checks);
+#                   exits non-zero only when the testbench does not compile or run to its end
+
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+VERILATOR ?= verilator
+
+RTL_SRC   := rtl/sequencer.sv
+RTL_TB    := rtl/tb/sequencer_tb.sv
+RTL_BUILD := build/rtl
+
+.PHONY: rtl rtl-lint rtl-check
+
+rtl: $(RTL_BUILD)/sequencer.vvp
+
+# d_cosim needs the sequencer alone as the top module.
+$(RTL_BUILD)/sequencer.vvp: $(RTL_SRC)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s sequencer -o $@ $(RTL_SRC)
+
+rtl-lint:
+	@mkdir -p $(RTL_BUILD)
+	$(VERILATOR) --lint-only -Wall $(RTL_SRC)
+	@$(IVERILOG) -g2012 -Wall -s sequencer -o $(RTL_BUILD)/lint.vvp $(RTL_SRC) \
+	  > $(RTL_BUILD)/lint.log 2>&1; rc=$$?; cat $(RTL_BUILD)/lint.log; \
+	  test $$rc -eq 0 && test ! -s $(RTL_BUILD)/lint.log
+
+# The testbench is compiled on every call (it is short), in a folder of its own so that
+# runs at the same time do not share files; the last run's log is kept as build/rtl/rtl-check.log.
+rtl-check:
+	@mkdir -p $(RTL_BUILD)
+	@d=$$(mktemp -d $(RTL_BUILD)/check.XXXXXX) || exit 1; \
+	  $(IVERILOG) -g2012 -Wall -s sequencer_tb -o $$d/sequencer_tb.vvp $(RTL_TB) $(RTL_SRC) \
+	    || { rm -rf $$d; exit 1; }; \
+	  $(VVP) -n $$d/sequencer_tb.vvp > $$d/rtl-check.log 2>&1; rc=$$?; \
+	  cat $$d/rtl-check.log; cp $$d/rtl-check.log $(RTL_BUILD)/rtl-check.log; \
+	  n=$$(grep -c '^failures = [0-9][0-9]*$$' $$d/rtl-check.log); rm -rf $$d; \
+	  if [ $$rc -ne 0 ]; then echo "rtl-check: vvp exited with $$rc" >&2; exit 1; fi; \
+	  if [ "$$n" -ne 1 ]; then echo "rtl-check: the testbench did not run to its end" >&2; exit 1; fi

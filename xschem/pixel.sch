@@ -1,0 +1,104 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pixel: n-channel sample-and-hold pixel of the random-access array, all sg13_hv_nmos, body at VSS.
+Soft reset: VRST = VDD and gates at VDD, so PD and hold reset to about VDD - Vth(body).
+Frame: CRST resets hold, SMP shares the photodiode's charge onto hold, DRST resets PD
+and starts integration. Read: RSEL connects the follower to the column source on COL.
+Supply 3.0-3.6 V, -20 to 85 C. Follower current: the column source, 5-10 uA.
+Checked by: droop (hold leakage, pd clamp), inl (follower over the span), spread (read
+disturbance), typ (function). Ports: VDD VRST PD DRST CRST SMP RSEL COL VSS.} -400 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=VRST}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=PD}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=DRST}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=CRST}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=SMP}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=RSEL}
+C {iopin.sym} -400 -190 0 0 {name=p8 lab=COL}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=Mrst_pd
+l=0.6u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {Mrst_pd (M1), diode reset: W/L 0.6/0.6. Off level VAB on its gate clamps an
+over-lit PD near VAB - Vth (anti-blooming, no forward bias); L above minimum
+keeps its subthreshold leak far below the span-bottom photocurrent.} 60 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VRST}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=DRST}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=PD}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=Mrst_h
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {Mrst_h (M2), hold reset: minimum W, L 0.5: least junction on hold (leakage,
+droop) while resetting 250 fF in 200 ns (soft reset, gate at VDD).} 60 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=VRST}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=CRST}
+C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=hold}
+C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=Msmp
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {Msmp (M4), sample pass: minimum W, L 2 um: off-state leak of hold into an
+over-lit PD <= 1 pA at ff_hot (design review R4); 200 ns SMP still equalises.} 60 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 70 0 1 {name=l9 lab=PD}
+C {lab_pin.sym} -20 100 0 0 {name=l10 lab=SMP}
+C {lab_pin.sym} 20 130 0 1 {name=l11 lab=hold}
+C {lab_pin.sym} 20 100 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Csh
+model=cap_cmim
+w=12.9e-6
+l=12.9e-6
+m=1
+spiceprefix=X}
+T {Csh (C1), hold capacitor: cap_cmim 12.9 x 12.9 um, about 250 fF: kT/C_h at
+85 C, cap bcs is 148 uV rms (DR ceiling 72 dB); MIM collects no photocarriers.} 60 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 270 0 1 {name=l13 lab=hold}
+C {lab_pin.sym} 0 330 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=Msf
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {Msf (M5), source follower: W/L 2/1 at 5-10 uA: Vgs about 1 V at ss_cold;
+L 1 um halves DIBL and channel-length modulation, so gain varies less over
+the span (INL); its gate area adds to hold and lowers its kT/C.} 660 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -330 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 580 -300 0 0 {name=l16 lab=hold}
+C {lab_pin.sym} 620 -270 0 1 {name=l17 lab=sfs}
+C {lab_pin.sym} 620 -300 0 1 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=Msel
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {Msel (M9), row select: W/L 2/0.45, gate at VDD: a few kOhm in series with the
+follower, a drop of tens of mV at 10 uA that barely moves over the span.} 660 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -130 0 1 {name=l19 lab=sfs}
+C {lab_pin.sym} 580 -100 0 0 {name=l20 lab=RSEL}
+C {lab_pin.sym} 620 -70 0 1 {name=l21 lab=COL}
+C {lab_pin.sym} 620 -100 0 1 {name=l22 lab=VSS}
