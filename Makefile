@@ -10,10 +10,13 @@ CONFIG     := signoff/lavra-scan.toml
 CELLS      := pixel lvlsh colsel amp colsrc core
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
+# the transistor benches of the specification's rows (typ runs the sequencer and is apart)
+BENCHES    := inl settle spread droop pm power lvlsh
+JOBS       ?= $(shell nproc)
 
-.PHONY: all netlists typ corners mc layout model datasheet test pytest signoff rtl clean
+.PHONY: all netlists typ corners mc layout model datasheet test pytest signoff clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -22,6 +25,36 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem "$$HOME/.xschem"
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $*: a symbol is missing"; rm -f $@; exit 1; }
+
+# The whole channel at typical, run by the sequencer (d_cosim): reads 5, 2, 5, 5, 5, then the
+# other rows; prints each read and the figures.
+typ: netlists rtl
+	signoff sim $(CONFIG) typ --corner tt --out build/signoff/typ
+	@grep -E '^(read|wrong_reads|hold_span_v|hold_errors|gain)' build/signoff/typ/spec/typ/tt/post.log
+
+# Every transistor bench at every corner its rows name (no mismatch samples).
+corners: netlists
+	signoff sim $(CONFIG) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners
+	@cat build/signoff/corners/spec/table.md
+
+# Mismatch: the rows with samples (inl_mc, settle_mc), 20 samples at typical.
+mc: netlists
+	signoff sim $(CONFIG) inl settle --corner tt -j $(JOBS) --out build/signoff/mc
+	@cat build/signoff/mc/spec/table.md
+
+layout model datasheet:
+	@echo "make $@: not built yet; see signoff/pending (lavra-scan:$@)" >&2; exit 1
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
+signoff: netlists rtl
+	@echo "signoff/pending (items not met or not built yet):"; cat signoff/pending
+	signoff run $(CONFIG)
+
+test: pytest signoff
 
 clean:
 	rm -rf build

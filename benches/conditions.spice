@@ -3,7 +3,10 @@
 * i_bot   span-bottom photocurrent: over t_int it moves hold about 0.6 V below its dark level at tt
 *         (PD swing ~1.36 V on ~200 fF; charge-sharing ratio ~0.44, architecture: operating point)
 * i_over  over-lit photocurrent, 10 x i_bot (design review R3: droop, settle, spread)
-* vab     DRST's off level, the anti-blooming bias (architecture: anti-blooming)
+* vab     DRST's off level, the anti-blooming bias (architecture: anti-blooming). 1.2 V, not the
+*         plan's 0.85 V: at 0.85 V an over-lit pixel read 0.13 V on COL at tt, below the buffer's
+*         output range, and its read took 161 ns (docs/failures.md); 1.2 V keeps the span >= 0.6 V
+*         at ss_cold (the settle bench prints it at every corner).
 * vidle   column side of the 15 idle column selects
 * ibias   the core's bias current, from VDD into IBIAS
 * t_f1, t_f2  start of the priming frame (40 ns after the 400 ns reset flush) and of the sampling frame;
@@ -12,7 +15,7 @@
 .param t_int=4u
 .param i_bot=62n
 .param i_over={10*i_bot}
-.param vab=0.85
+.param vab=1.2
 .param vidle=1.0
 .param ibias=10u
 .param t_f1=440n

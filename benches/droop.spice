@@ -39,7 +39,7 @@ Xpd_b pd_b 0 photodiode iph={i_bot}
 * gmin 1e-15: ngspice's default 1e-12 S across each device junction on the floating hold node
 * drains it at several pA (about 4 mV in 100 us at ff_hot), a simulator artefact larger than the
 * kit's own junction and subthreshold leakage (tens of fA). reltol 1e-5: 1e-4 mis-integrates it.
-.options method=gear reltol=1e-5 gmin=1e-15
+.options method=gear reltol=1e-5 gmin=1e-15 itl1=1000 itl6=1000
 .save v(xa.hold) v(pd_a) v(xb.hold) v(pd_b)
 .control
 set num_threads=1

@@ -14,7 +14,8 @@ inl: best-fit INL from the hold node to OUT over the 0.6 V span below the pixel'
 *    fitted span. No inl_pct is printed when hold_span_v < 0.6 V: the span the row is judged over
 *    must be one the pixel can give at that corner.
 * Prints dark_v, hold_span_v, and from post inl_pct, gain, offset_v (OUT - hold at the dark level:
-* this path's offset, printed apart, gating nothing).
+* this path's offset, printed apart, gating nothing) and the headroom chain at the span's top and
+* bottom: hold, COL and OUT (architecture: operating point and headroom).
 .include benches/conditions.spice
 .include benches/photodiode.spice
 .include spice/column.spice
@@ -90,10 +91,10 @@ Vl_csel l_csel 0 pwl(0 0 {t_force+100n} 0 {t_force+101n} {vddd})
 * gmin 1e-15: the default 1e-12 S on each junction of the floating hold node is a simulator leak
 * of several pA, larger than the kit's own leakage (see the droop bench).
 .options method=gear reltol=1e-5 gmin=1e-15
-.save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(hf)
+.save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(hf) v(xch.col)
 .control
 set num_threads=1
-tran 1n $&t_stop 0 10n
+tran 1n $&t_stop 0 10n uic
 meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas > /dev/null
 meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas > /dev/null
 let span = dark - lit
@@ -101,6 +102,6 @@ echo "dark_v = $&dark"
 echo "hold_span_v = $&span"
 echo "$&span" > hold_span.txt
 echo "$&t_sweep $&t_step" > inl_steps.txt
-write inl.raw v(out) v(hf)
+write inl.raw v(out) v(hf) v(xch.col)
 .endc
 .end

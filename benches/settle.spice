@@ -57,7 +57,7 @@ Vl_csel l_csel 0 pwl(0 0
 .save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(l_csel)
 .control
 set num_threads=1
-tran 1n $&t_stop 0 5n
+tran 1n $&t_stop 0 20n uic
 meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas
 meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas
 let span = dark - lit

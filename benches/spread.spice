@@ -68,7 +68,7 @@ Vl_csel l_csel 0 pwl(0 0
 .save v(out) v(l_csel) v(xch.xcol.xpix2.hold)
 .control
 set num_threads=1
-tran 1n $&t_stop 0 5n
+tran 1n $&t_stop 0 5n uic
 write spread.raw v(out) v(l_csel) v(xch.xcol.xpix2.hold)
 .endc
 .end

@@ -33,7 +33,7 @@ Xseq clk rst_n frame rd a0 a1 a2 a3 l_drst l_crst l_smp
 + v(xch.xcol.xpix12.hold) v(xch.xcol.xpix13.hold) v(xch.xcol.xpix14.hold) v(xch.xcol.xpix15.hold)
 .control
 set num_threads=1
-tran 1n $&t_stop 0 5n
+tran 1n $&t_stop 0 5n uic
 write typ.raw v(out) v(valid) v(ready) v(l_csel) v(l_smp)
 + v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(xch.xcol.xpix2.hold) v(xch.xcol.xpix3.hold)
 + v(xch.xcol.xpix4.hold) v(xch.xcol.xpix5.hold) v(xch.xcol.xpix6.hold) v(xch.xcol.xpix7.hold)

@@ -36,11 +36,16 @@ def inl(run):
     5 ns before the end of its step."""
     span = _number(run / "hold_span.txt")
     t_sweep, t_step = (float(x) for x in (run / "inl_steps.txt").read_text().split())
-    tr = read_traces(run / "inl.raw", ["v(out)", "v(hf)"])
+    tr = read_traces(run / "inl.raw", ["v(out)", "v(hf)", "v(xch.col)"])
     t = tr["axis"]
     at = [t_sweep + (k + 1) * t_step - 5e-9 for k in range(25)]
     hold = np.array([measure.value_at(t, tr["v(hf)"], x) for x in at])
     out = np.array([measure.value_at(t, tr["v(out)"], x) for x in at])
+    col = np.array([measure.value_at(t, tr["v(xch.col)"], x) for x in at])
+    for name, k in (("top", 0), ("bottom", -1)):
+        print(f"hold_{name}_v = {hold[k]:.4f}")
+        print(f"col_{name}_v = {col[k]:.4f}")
+        print(f"out_{name}_v = {out[k]:.4f}")
     if hold.max() - hold.min() < SPAN_V - 0.026:
         raise ValueError("inl: the sweep does not cover the 0.6 V span")
     inl_pct, gain, _ = measure.inl_percent(hold, out)
