@@ -9,7 +9,8 @@ I_col 10 uA at IBIAS 10 uA (budget 5-10 uA): the pixel follower's current on a r
 and BUS down on a falling step. COL goes as low as 0.32 V (span bottom, ss_cold, pm bench at 10 uA):
 Vdsat <= 0.2 V; Mcol sinks 9.6 uA at 0.32 V and 10.1 uA at 1.0 V (ss_cold).
 Supply 3.0-3.6 V, -20 to 85 C. Checked by: pm (COL levels), power, settle, inl.
-Ports: NBIAS COL VSS. Matched: Mcol with the core's Mb (same W/L, same fingers, common centroid).} -600 -560 0 0 0.3 0.3 {}
+Ports: NBIAS COL VSS. Matched: Mcol with the core's Mb (same W/L, same fingers, common centroid).
+Written by xschem/gen/core.py: edit that and rerun it, not this sheet.} -600 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=NBIAS}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=COL}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=VSS}

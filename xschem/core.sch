@@ -12,7 +12,8 @@ In a read: COL = the selected pixel's follower output; INP = BUS (COL through co
 Supply 3.0-3.6 V, -20 to 85 C. Checked by: pm, power (this cell), settle, inl, spread, typ (channel).
 Ports: VDD VSS IBIAS COL INP INN OUT.
 Layout (issue 2), matched groups, each common centroid: Min_p/Min_n; Mld_a/Mld_b; Mb/Mcol/Mnp (same L 2 um,
-10 um fingers); Mpb/Mtail/Mld2 (same L 1 um, 5 um fingers). Cc bottom plate on cz (behind Rz).} -600 -760 0 0 0.3 0.3 {}
+10 um fingers); Mpb/Mtail/Mld2 (same L 1 um, 5 um fingers). Cc bottom plate on cz (behind Rz).
+Written by xschem/gen/core.py: edit that and rerun it, not this sheet.} -600 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=IBIAS}

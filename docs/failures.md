@@ -1,0 +1,69 @@
+# Design failures: what failed, the cause, the fix
+
+Each entry names the run that showed it. Runs are `signoff sim signoff/lavra-scan.toml BENCH
+--corner C` (or a development copy of a bench) on 2026-12-22 unless another command is named.
+
+## Pixel and benches
+
+- **Hold droop read 4 mV in 100 us at ff_hot (limit 2 mV).** droop bench, ff_hot, reltol 1e-5.
+  Cause: not the pixel. ngspice puts its default gmin (1e-12 S) across every device junction; on
+  the floating hold node that is a leak of several pA, where the kit's junction and subthreshold
+  leakage of the three devices on hold is about 15 fA (one-device .op at ff, 85 C, hold 2.69 V).
+  Removing the hold-reset transistor from a copy of the pixel, or setting gmin to 1e-15, removed
+  it. Fix: the benches with floating hold nodes run with gmin = 1e-15 (said in each deck). The
+  figure left, 1.3-1.6 mV at ff_hot in the bottom case, is real: after the sample drops hold by
+  0.6 V the follower's source node stays up (nothing pulls it down but the off row select) and
+  sinks slowly, pulling hold down through the follower's gate-source capacitance.
+- **Droop at reltol 1e-4 was off by a factor of two.** droop bench, ff_hot: 1.74 mV at 1e-4,
+  1.49 at 1e-5, 1.49 at 1e-6 and 1e-7. Fix: reltol 1e-5 in every bench with a floating hold node.
+- **Near-dark compression of the light-to-hold transfer.** typ, tt: the first 0.07 i_bot moved
+  hold 13 mV where ~45 mV is linear. Cause: soft reset leaves PD and hold near VDD - Vth, so the
+  sample transistor (gate at VDD) shares charge in subthreshold near dark and does not finish in
+  200 ns. No limit of the specification covers the light-to-hold transfer (INL is hold to output);
+  it stays a known property of the soft-reset pixel (README). The typ bench places its in-span
+  levels so that they stay >= 40 mV apart (lavra/host.py).
+
+## Channel
+
+- **Read of an over-lit pixel took 161 ns at tt (limit 150 ns).** settle bench, tt, VAB 0.85 V.
+  Cause: the over-lit pixel's hold (1.05 V) put COL at 0.13 V, below the buffer's output range
+  (its output stage leaves saturation near 0.1 V): OUT stalled at 0.064 V and crept. Fix: the
+  anti-blooming level VAB raised to 1.2 V, so an over-lit PD clamps higher; COL of an over-lit
+  pixel is now 0.24 V at tt, and the worst read settles in 115 ns (ss_hot). The span the pixel
+  gives stays >= 0.6 V at every corner (0.965 V at ss_cold, the span row).
+- **Operating point of the whole channel failed at ff_hot** ('timestep too small' in the
+  transient operating point; trouble named in a bench photodiode). Cause: the channel has no
+  well-posed operating point (bistable level-shifter latches, floating hold nodes). Raising the
+  iteration limits fixed ff_hot but broke tt. Fix: every channel bench starts from 0 V with `uic`,
+  ramps the supplies in 20 ns and lets the reset flush set PD and hold, as at power-up.
+- **INL by .dc through the whole channel took minutes a corner and stopped short in mismatch
+  samples** (6, 4, 11, 9, 15 points of 25). Fix: hold is forced by a bench source that tracks the
+  dark level and then steps down 25 levels of 25 mV, 200 ns each, in the same transient.
+
+## Readout core (amp, colsrc, core)
+
+- **PMOS bias sagged during slewing:** the 5 uA PMOS bias node was pulled through the gate-drain
+  capacitance of the tail and the output load during 1.5 V steps; I_2 fell 18 % and the up slew
+  rate to 26 V/us. Fix: 1 pF MIM from that node to VDD; tt settling of the amp alone, 83 -> 75 ns.
+- **Driving INP from the pixel follower cost 10 degrees of phase margin** with a 60/1 um input
+  pair (73.5 -> 63.8 deg at tt, 59.7 at ff_hot): its gate capacitance coupled the tail to INP.
+  Fix: a 30/0.5 um pair; pm now 72.9 deg at tt and 69.1 deg at ff_hot.
+- **Open-loop gain 59-61 dB at 0.45 V common mode** with a short second-stage NMOS. Fix: Mcs
+  200/0.5 um in weak inversion and a 1 um mirror load: at least 63.6 dB (ss_hot).
+- **pm bench found no unity crossing** (a bench failure): its operating point failed and fell back
+  on a transient one with the 1 TH loop-break inductor. Cause: floating nodes in the dark-level
+  pixel. Fix: that pixel's follower reads into its own sink; 100 GOhm from its hold to ground.
+
+## Level shifter
+
+- **First sizing flipped with too little margin:** pull-up 0.5/1, pull-down 2/0.45 passed every
+  corner, but at VDDD 0.95 V, ss_cold it took 12.9 ns and at 0.85 V it did not flip (design review
+  R6). Fix: PMOS 0.3/1.5, pull-down 4/0.45, lighter output inverter: flips at 0.85 V in 7.9 ns.
+
+## Sequencer and its bench
+
+- `unique case` is ignored by Icarus ('sorry'): plain `case` with a default.
+- The testbench hung under planted faults (bare `wait`): every wait has a time-out, so a fault
+  fails a named check.
+- Parallel `rtl-check` runs overwrote one testbench binary: each compiles in its own folder.
+- A relative .vvp path is not found from a bench's run folder: the path uses `$ROOT`.
