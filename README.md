@@ -33,10 +33,11 @@ and valid for the host, one pending request).
 
 ## Results
 
-From `signoff run signoff/lavra-scan.toml` (commit 9cc8084, 2026-12-22; 10 min 47 s on 8 cores),
-every figure on the schematic (no layout is drawn yet). Worst over the corners tt (3.3 V, 27 C),
-ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C); mismatch rows over 20 samples
-at tt.
+From `make test` (pytest, then `signoff run signoff/lavra-scan.toml`), run by `.ci/run` on a clean
+clone at commit 5b45515 with an empty HOME, 2026-12-22: 12 min 6 s on 8 cores, last line
+SIGNOFF OPEN (everything that failed stands in signoff/pending). Every figure is on the
+schematic (no layout is drawn yet). Worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
+-20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C); mismatch rows over 20 samples at tt.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -59,13 +60,12 @@ at tt.
 | lvlsh (own): level-shifter edge delay | <= 10 ns | 4.64 ns | ss_hot | met |
 | rtl (own): sequencer testbench failures | 0 | 0 | - | met; planted faults (no reset flush, two output bits swapped) caught |
 
-The verdict of that run was SIGNOFF FAIL, because dr and model_inl_gap had no bench; they now
-stand in signoff/pending with the parts not built yet (core layout and extraction, model,
-datasheet, the sequencer's flow), so the same run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed
-off. CI prints signoff/pending.
+dr and model_inl_gap have no bench yet; they stand in signoff/pending with the parts not built
+yet (core layout and extraction, model, datasheet, the sequencer's flow). Only SIGNOFF PASS is
+signed off. CI prints signoff/pending.
 
-Headroom chain (inl bench, `signoff sim signoff/lavra-scan.toml inl --corner tt,ss_cold
---samples 0`, 2026-12-22): see docs/headroom.md.
+Headroom chain at tt and ss_cold (hold, COL, OUT at the span's top and bottom, the over-lit
+levels): docs/headroom.md. Where the build departs from the plan, and why: docs/plan-changes.md.
 
 Known property, not a limit of the specification: the soft-reset pixel compresses the light
 signal near dark (the first 0.07 of the span-bottom photocurrent moved hold 13 mV where ~45 mV
