@@ -44,11 +44,11 @@ Xpd_b pd_b 0 photodiode iph={i_bot}
 .control
 set num_threads=1
 tran 2n $&tstop 0 20n
-meas tran ha0 find v(xa.hold) at=$&t0
-meas tran ha1 find v(xa.hold) at=$&t1
-meas tran hb0 find v(xb.hold) at=$&t0
-meas tran hb1 find v(xb.hold) at=$&t1
-meas tran pdmin min v(pd_a) from=$&t0 to=$&t1
+meas tran ha0 find v(xa.hold) at=$&t0 > /dev/null
+meas tran ha1 find v(xa.hold) at=$&t1 > /dev/null
+meas tran hb0 find v(xb.hold) at=$&t0 > /dev/null
+meas tran hb1 find v(xb.hold) at=$&t1 > /dev/null
+meas tran pdmin min v(pd_a) from=$&t0 to=$&t1 > /dev/null
 let da_mv = 1000*abs(ha1 - ha0)
 let db_mv = 1000*abs(hb1 - hb0)
 let droop = da_mv

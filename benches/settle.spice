@@ -8,6 +8,8 @@ settle: read settling from the column-select edge to within 2 mV of final, into 
 * post (lavra.post settle): for each CSEL rising edge, the time until OUT stays within 2 mV of
 * its value at the end of that CSEL window. settle_ns is the worst read; each read prints apart.
 * Also prints hold_span_v (dark minus over-lit hold) at this corner.
+* Time step: at most 20 ns (the 100 us idle stays short to run); a copy run at most 2 ns gave
+* settle_ns 114.42 against 114.71 at ss_hot and 60.21 against 60.08 at tt (signoff sim, 2026-12-22).
 .include benches/conditions.spice
 .include benches/photodiode.spice
 .include spice/column.spice
@@ -58,8 +60,8 @@ Vl_csel l_csel 0 pwl(0 0
 .control
 set num_threads=1
 tran 1n $&t_stop 0 20n uic
-meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas
-meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas
+meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas > /dev/null
+meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas > /dev/null
 let span = dark - lit
 echo "hold_span_v = $&span"
 write settle.raw v(out) v(l_csel)
