@@ -34,7 +34,7 @@ and valid for the host, one pending request).
 ## Results
 
 From `make test` (pytest, then `signoff run signoff/lavra-scan.toml`), run by `.ci/run` on a clean
-clone at commit 5b45515 with an empty HOME, 2026-12-22: 12 min 6 s on 8 cores, last line
+clone at commit 4602f63 with an empty HOME, 2026-12-22: 11 min 5 s on 8 cores, last line
 SIGNOFF OPEN (everything that failed stands in signoff/pending). Every figure is on the
 schematic (no layout is drawn yet). Worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
 -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C); mismatch rows over 20 samples at tt.
