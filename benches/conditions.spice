@@ -5,7 +5,7 @@
 * i_over  over-lit photocurrent, 10 x i_bot (design review R3: droop, settle, spread)
 * vab     DRST's off level, the anti-blooming bias (architecture: anti-blooming). 1.2 V, not the
 *         plan's 0.85 V: at 0.85 V an over-lit pixel read 0.13 V on COL at tt, below the buffer's
-*         output range, and its read took 161 ns (docs/failures.md); 1.2 V keeps the span >= 0.6 V
+*         output range, and its read took 161 ns (doc/failures.md); 1.2 V keeps the span >= 0.6 V
 *         at ss_cold (the settle bench prints it at every corner).
 * vidle   column side of the 15 idle column selects
 * ibias   the core's bias current, from VDD into IBIAS

@@ -1,65 +1,106 @@
-droop: hold-node droop of one pixel over 100 us (row droop: <= 2 mV at ss_hot and ff_hot, pixel bench)
-* How: two pixels, each on its bench photodiode; gates driven directly at VDD / 0 (DRST off at VAB).
-*  A, hold at the top, PD over-lit: DRST, CRST and SMP on together until t_off (a preset, not a frame:
-*    PD and hold sit at the reset level), then all off and PD lit at i_over (10 x the span-bottom
-*    photocurrent) for 100 us: PD falls to the anti-blooming clamp while hold must keep its level
-*    through the off Msmp (design review R3, R4). pd_min_v is PD's lowest level (the clamp).
-*  B, hold at the bottom, PD at reset: flush (DRST, CRST), PD integrates i_bot for t_int, CRST, SMP
-*    (hold lands near the span bottom), then DRST stays on for 100 us, holding PD at reset: Msmp now
-*    blocks the other way.
-* droop_mv = the larger |hold(t0 + 100 us) - hold(t0)| of A and B, with t0 = t_off + 160 ns.
-* COL is held at 0 V, as the column source leaves it between reads; RSEL is off.
+droop: hold-node droop of one pixel over 100 us (row droop, 85 C corners, pixel bench)
 .include benches/conditions.spice
 .include benches/photodiode.spice
+
+* timing: reset flush, integration, one frame, a read of pixel C, then the 100 us hold
+.param i_droop={1.4*i_bot}
 .param t_off={400n+t_int+440n}
-.param t0={t_off+160n}
+.param tf={400n+t_int}
+.param t_rd={tf+900n}
+.param t0={t_rd+300n+160n}
 .param t1={t0+100u}
-.param tstop={t1+100n}
 .csparam t0={t0}
 .csparam t1={t1}
-.csparam tstop={tstop}
+.csparam tstop={t1+100n}
 Vdd vdd 0 {vdd}
-Vrst vrst 0 {vdd}
 Vab vab 0 {vab}
-Vcol col 0 0
-Vrs rsel 0 0
-* pixel A
+Ib vdd ibias {ibias}
+
+* pixel A: hold at the top, PD over-lit; DRST, CRST and SMP on until t_off, then all off
+Vrst_a vrst_a 0 {vdd}
 Vdrst_a drst_a 0 pwl(0 {vdd} {t_off} {vdd} {t_off+2n} {vab})
 Vcrst_a crst_a 0 pwl(0 {vdd} {t_off} {vdd} {t_off+2n} 0)
 Vsmp_a smp_a 0 pwl(0 {vdd} {t_off} {vdd} {t_off+2n} 0)
-Xa vdd vrst pd_a drst_a crst_a smp_a rsel col 0 pixel
+Vcol0 col0 0 0
+Vrs_off rs_off 0 0
+Xa vdd vrst_a pd_a drst_a crst_a smp_a rs_off col0 0 pixel
 Xpd_a pd_a 0 photodiode iph={i_over}
-* pixel B: flush 0-400 ns, integration, CRST 200 ns, 40 ns gap, SMP 200 ns, then DRST on
-.param tb_c={400n+t_int}
-Vdrst_b drst_b 0 pwl(0 {vdd} 400n {vdd} 402n {vab} {tb_c+440n} {vab} {tb_c+442n} {vdd})
-Vcrst_b crst_b 0 pwl(0 {vdd} 400n {vdd} 402n 0 {tb_c} 0 {tb_c+2n} {vdd} {tb_c+200n} {vdd} {tb_c+202n} 0)
-Vsmp_b smp_b 0 pwl(0 0 {tb_c+240n} 0 {tb_c+242n} {vdd} {tb_c+440n} {vdd} {tb_c+442n} 0)
-Xb vdd vrst pd_b drst_b crst_b smp_b rsel col 0 pixel
-Xpd_b pd_b 0 photodiode iph={i_bot}
-* gmin 1e-15: ngspice's default 1e-12 S across each device junction on the floating hold node
-* drains it at several pA (about 4 mV in 100 us at ff_hot), a simulator artefact larger than the
-* kit's own junction and subthreshold leakage (tens of fA). reltol 1e-5: 1e-4 mis-integrates it.
+
+* the sequencer's frame on the other pixels: flushed resets (VRST at VAB for the first 160 ns of
+* the power-up flush, 80 ns of CRST, 160 ns of DRST), CRST 200 ns, SMP 200 ns, DRST 400 ns
+Vrst vrst 0 pwl(0 {vab} 160n {vab} 162n {vdd}
++ {tf} {vdd} {tf+2n} {vab} {tf+80n} {vab} {tf+82n} {vdd}
++ {tf+480n} {vdd} {tf+482n} {vab} {tf+640n} {vab} {tf+642n} {vdd})
+Vdrst drst 0 pwl(0 {vdd} 400n {vdd} 402n {vab} {tf+480n} {vab} {tf+482n} {vdd} {tf+880n} {vdd} {tf+882n} {vab})
+Vdrst_on drst_on 0 pwl(0 {vdd} 400n {vdd} 402n {vab} {tf+480n} {vab} {tf+482n} {vdd})
+Vcrst crst 0 pwl(0 {vdd} 400n {vdd} 402n 0 {tf} 0 {tf+2n} {vdd} {tf+200n} {vdd} {tf+202n} 0)
+Vsmp smp 0 pwl(0 0 {tf+240n} 0 {tf+242n} {vdd} {tf+440n} {vdd} {tf+442n} 0)
+Vrs_rd rs_rd 0 pwl(0 0 {t_rd} 0 {t_rd+2n} {vdd} {t_rd+300n} {vdd} {t_rd+302n} 0)
+
+* pixel D: dark, the corner's dark level
+Xd vdd vrst pd_d drst crst smp rs_off col0 0 pixel
+Xpd_d pd_d 0 photodiode iph=0
+
+* pixel B: span bottom, not read; its PD integrates on to the clamp after the frame
+Xb vdd vrst pd_b drst crst smp rs_off col0 0 pixel
+Xpd_b pd_b 0 photodiode iph={i_droop}
+
+* pixel E: span bottom, not read; DRST stays on, so its PD sits at the reset level
+Xe vdd vrst pd_e drst_on crst smp rs_off col0 0 pixel
+Xpd_e pd_e 0 photodiode iph={i_droop}
+
+* pixel C: span bottom, read just before the hold into the core's column sink
+Xc vdd vrst pd_c drst crst smp rs_rd col_c 0 pixel
+Xpd_c pd_c 0 photodiode iph={i_droop}
+Xcore vdd 0 ibias col_c col_c out_c out_c core
+Cout out_c 0 5p
+
+* gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA;
+* reltol 1e-5 because 1e-4 mis-integrates that slow drift
 .options method=gear reltol=1e-5 gmin=1e-15 itl1=1000 itl6=1000
-.save v(xa.hold) v(pd_a) v(xb.hold) v(pd_b)
+.save v(xa.hold) v(pd_a) v(xd.hold) v(xb.hold) v(xe.hold) v(xc.hold)
 .control
 set num_threads=1
+set numdgt=6
 tran 2n $&tstop 0 20n
+let droop = -1
+let depth = -1
 meas tran ha0 find v(xa.hold) at=$&t0 > /dev/null
 meas tran ha1 find v(xa.hold) at=$&t1 > /dev/null
+meas tran hd0 find v(xd.hold) at=$&t0 > /dev/null
 meas tran hb0 find v(xb.hold) at=$&t0 > /dev/null
 meas tran hb1 find v(xb.hold) at=$&t1 > /dev/null
+meas tran he0 find v(xe.hold) at=$&t0 > /dev/null
+meas tran he1 find v(xe.hold) at=$&t1 > /dev/null
+meas tran hc0 find v(xc.hold) at=$&t0 > /dev/null
+meas tran hc1 find v(xc.hold) at=$&t1 > /dev/null
 meas tran pdmin min v(pd_a) from=$&t0 to=$&t1 > /dev/null
-let da_mv = 1000*abs(ha1 - ha0)
-let db_mv = 1000*abs(hb1 - hb0)
-let droop = da_mv
-if db_mv > da_mv
-  let droop = db_mv
-end
+let da = 1000*abs(ha1 - ha0)
+let db = 1000*abs(hb1 - hb0)
+let de = 1000*abs(he1 - he0)
+let dc = 1000*abs(hc1 - hc0)
+let dv = vector(4)
+let dv[0] = da
+let dv[1] = db
+let dv[2] = de
+let dv[3] = dc
+let depth = hd0 - hb0
+let depth_e = hd0 - he0
+let depth_c = hd0 - hc0
+let droop = vecmax(dv)
 echo "hold_top_v = $&ha0"
-echo "hold_bottom_v = $&hb0"
-echo "droop_top_mv = $&da_mv"
-echo "droop_bottom_mv = $&db_mv"
-echo "droop_mv = $&droop"
+echo "hold_dark_v = $&hd0"
+echo "depth_v = $&depth"
+echo "droop_top_mv = $&da"
+echo "droop_bottom_mv = $&db"
+echo "droop_bottom_pd_reset_mv = $&de"
+echo "droop_bottom_after_read_mv = $&dc"
 echo "pd_min_v = $&pdmin"
+* the bottom pixels must sit at least 0.6 V below this corner's dark level
+if (depth < 0.6) | (depth_e < 0.6) | (depth_c < 0.6)
+  echo "ERROR: droop: a bottom pixel is less than 0.6 V below the dark level"
+  quit 2
+end
+echo "droop_mv = $&droop"
 .endc
 .end

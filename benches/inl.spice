@@ -9,7 +9,7 @@ inl: best-fit INL from the hold node to OUT over the 0.6 V span below the pixel'
 *    400 ns (the read settles), then steps down in 25 levels of 25 mV, 200 ns each (a quasi-static sweep: a step settles to far
 *    below 0.1 mV in 200 ns). OUT is taken at the end of each step.
 *    (A .dc sweep of the whole channel was tried first: it took minutes a corner and stopped short
-*    of 25 points in mismatch samples; see docs/failures.md.)
+*    of 25 points in mismatch samples; see doc/failures.md.)
 * 3. post (lavra.post inl): least-squares line of OUT against hold; INL = largest residual over the
 *    fitted span. No inl_pct is printed when hold_span_v < 0.6 V: the span the row is judged over
 *    must be one the pixel can give at that corner.

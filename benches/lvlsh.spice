@@ -1,5 +1,5 @@
 lvlsh bench: hv level-shifting driver, both edge delays, VLO low level, rest current
-* Measures one lvlsh driver (X1, VLO = VSS) and the DRST driver case (X2, VLO = VAB = 0.85 V),
+* Measures one lvlsh driver (X1, VLO = VSS) and the DRST driver case (X2, VLO = VAB),
 * both fed from one input made by a dac_bridge at {vddd} (levels follow the corner's VDDD, 1 ns
 * edges), each output loaded with 150 fF (largest driver load: 16 pixel gates + column wire).
 * Supplies ramp up from 0 with IN held low: OUT must come up low (defined start) before the
@@ -9,7 +9,7 @@ lvlsh bench: hv level-shifting driver, both edge delays, VLO low level, rest cur
 * review R6). Prints delay_rise_ns, delay_fall_ns (OUT of X1), delay_ns (worst edge of all),
 * vlo_out_v (OUT low level of X2) and iq_na; prints nothing if a measure or check fails.
 
-.param vab = 0.85
+.include benches/conditions.spice
 .param tpu = 20n
 .param trise_in = 60n
 .param tfall_in = 130n

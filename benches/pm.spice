@@ -15,10 +15,10 @@ Vdd vdd 0 {vdd}
 Ib vdd ibias 10u
 
 * dark-level pixel: soft reset of hold, then CRST low (charge injection included); its follower
-* reads into its own 10 uA sink, so no node of it floats
+* reads into its own 5 uA sink (I_col), so no node of it floats
 Vcrst crst 0 pwl(0 {vdd} 200n {vdd} 202n 0)
 xpd vdd vdd pdd vdd crst 0 vdd cold 0 pixel
-Icold cold 0 10u
+Icold cold 0 5u
 .ic v(xpd.hold)=1.0
 * a DC path for the op and AC points that follow (without it their op fails and falls back on a
 * transient op); it leaks 23 pA, 0.03 mV over the 300 ns reset

@@ -23,7 +23,7 @@ typ: the whole channel at typical, run by the sequencer through d_cosim (own row
 Xseq clk rst_n frame rd a0 a1 a2 a3 l_drst l_crst l_smp
 + l_rsel0 l_rsel1 l_rsel2 l_rsel3 l_rsel4 l_rsel5 l_rsel6 l_rsel7
 + l_rsel8 l_rsel9 l_rsel10 l_rsel11 l_rsel12 l_rsel13 l_rsel14 l_rsel15
-+ l_csel ready valid sequencer
++ l_csel ready valid l_flush sequencer
 * gmin 1e-15: see the droop bench (the default is a simulator leak on the floating hold nodes)
 .options method=gear reltol=1e-5 gmin=1e-15
 .save v(out) v(valid) v(ready) v(l_csel) v(l_smp)

@@ -20,6 +20,12 @@ T_FIRST_SPACED = T_ACCEPT_READ2 + 560e-9
 READ_SPACING = 400e-9
 
 OVERLIT_ROW = 9
+# rows whose light changes at T_LIGHT: before it (the priming frame) they see this light, as a
+# fraction of i_bot ("over" is i_over); after it, their own photocurrent_fraction. The sampling
+# frame must forget the priming frame (image lag, review of the first cut F10).
+PRIMING_LIGHT = {0: "over", 9: 0.0, 3: 1.0, 14: 0.0}
+# in the priming frame's DRST, so the new light is what the sampling frame integrates
+T_LIGHT = T_ACCEPT_FRAME1 + 880e-9 - 200e-9
 # the specification's reads, then every other row once, so that the chain's gain and offset
 # are fitted over all in-span levels and every address is read
 SPEC_READS = [5, 2, 5, 5, 5]
@@ -69,6 +75,16 @@ def _pwl(name, node, pts):
     return "\n".join(lines)
 
 
+def _current(fraction):
+    return "i_over" if fraction in (None, "over") else f"{fraction:.6f}*i_bot"
+
+
+def _light_step(row):
+    delta = f"{{{_current(PRIMING_LIGHT[row])}-{_current(photocurrent_fraction(row))}}}"
+    t = T_LIGHT * 1e9
+    return f"Iprime{row} pd{row} 0 pwl(0 {delta} {t:.1f}n {delta} {t + 1:.1f}n 0)"
+
+
 def spice():
     acc = accept_times()
     frames = [a[1] for a in acc if a[0] == "frame"]
@@ -84,6 +100,8 @@ def spice():
            f".csparam t_stop={t_stop() * 1e9:.0f}n",
            "Vclk clk 0 pulse(0 {vddd} 10n 0.2n 0.2n 9.8n 20n)",
            "Vrst_n rst_n 0 pwl(0 0 40n 0 40.2n {vddd})",
+           "* light before T_LIGHT on the rows of PRIMING_LIGHT, added to their photodiodes",
+           *(_light_step(r) for r in sorted(PRIMING_LIGHT)),
            _pwl("Vframe", "frame", _pulse_points(frames, "{vddd}")),
            _pwl("Vrd", "rd", _pulse_points([t for _, t in reads], "{vddd}"))]
     for bit in range(4):

@@ -1,17 +1,8 @@
-* channel: the whole lavra-scan readout channel (hand-written top level).
-* Ports, in order:
-*   VDD    3.0-3.6 V analog supply          VDDD   1.2 V logic supply (drivers' input side)
-*   VSS    ground                           VRST   reset level (VDD: soft reset)
-*   VAB    DRST off level, anti-blooming bias (~0.85 V, design review R3)
-*   IBIAS  bias current input of the core (from the bench)
-*   VIDLE  column side of the 15 idle column selects
-*   L_DRST L_CRST L_SMP L_RSEL0..15 L_CSEL   logic inputs at VDDD level (sequencer or bench)
-*   PD0..PD15  photodiode nodes           OUT    buffer output (5 pF load is the bench's)
-* Blocks: column of 16 pixels; 20 level-shifting drivers (DRST with its low rail at VAB); one
-* active column select onto BUS and 15 idle ones (gates off, column side at VIDLE) as the other
-* columns of the sensor; the core (column source + buffer) with INN tied to OUT (unity gain).
-.subckt channel VDD VDDD VSS VRST VAB IBIAS VIDLE L_DRST L_CRST L_SMP L_RSEL0 L_RSEL1 L_RSEL2 L_RSEL3 L_RSEL4 L_RSEL5 L_RSEL6 L_RSEL7 L_RSEL8 L_RSEL9 L_RSEL10 L_RSEL11 L_RSEL12 L_RSEL13 L_RSEL14 L_RSEL15 L_CSEL PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 OUT
+* channel: the whole lavra-scan readout channel (hand-written top level)
+.subckt channel VDD VDDD VSS VAB IBIAS VIDLE L_FLUSH L_DRST L_CRST L_SMP L_RSEL0 L_RSEL1 L_RSEL2 L_RSEL3 L_RSEL4 L_RSEL5 L_RSEL6 L_RSEL7 L_RSEL8 L_RSEL9 L_RSEL10 L_RSEL11 L_RSEL12 L_RSEL13 L_RSEL14 L_RSEL15 L_CSEL PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 OUT
 * drivers: VDD VDDD VSS VLO IN OUT OUTB
+* reset drain: VDD, pulled to VAB while L_FLUSH is high (flushed reset, no image lag)
+Xdrv_vrst VDD VDDD VSS VAB L_FLUSH vrst_b vrst lvlsh
 Xdrv_drst VDD VDDD VSS VAB L_DRST drst drst_b lvlsh
 Xdrv_crst VDD VDDD VSS VSS L_CRST crst crst_b lvlsh
 Xdrv_smp  VDD VDDD VSS VSS L_SMP smp smp_b lvlsh
@@ -33,7 +24,7 @@ Xdrv_rsel13 VDD VDDD VSS VSS L_RSEL13 rsel13 rsel13_b lvlsh
 Xdrv_rsel14 VDD VDDD VSS VSS L_RSEL14 rsel14 rsel14_b lvlsh
 Xdrv_rsel15 VDD VDDD VSS VSS L_RSEL15 rsel15 rsel15_b lvlsh
 * the column
-Xcol VDD VRST VSS drst crst smp rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 col column
+Xcol VDD vrst VSS drst crst smp rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 col column
 * column select of this column, and the 15 idle ones of the other columns on BUS
 Xsel VDD VSS csel csel_b col bus colsel
 Xidle1 VDD VSS VSS VDD VIDLE bus colsel

@@ -15,8 +15,7 @@ with INP driven by a pixel follower, SR >= 25 V/us both ways (I_tail/Cc and (I_2
 A0 >= 63 dB for CM 0.45..1.9 V (gain error <= 0.07 %).
 Supply 3.0-3.6 V, -20 to 85 C. Checked by: pm (phase margin at span top/mid/bottom), power, settle, inl.
 Ports: VDD VSS NBIAS INP INN OUT. Matched: Min_p/Min_n common centroid; Mld_a/Mld_b common centroid;
-Mpb/Mtail/Mld2 one 5 um finger pitch, same L; Mnp matches the core's Mb (same L, 10 um fingers).
-Written by xschem/gen/core.py: edit that and rerun it, not this sheet.} -600 -760 0 0 0.3 0.3 {}
+Mpb/Mtail/Mld2 one 5 um finger pitch, same L; Mnp matches the core's Mb (same L, 10 um fingers).} -600 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=NBIAS}
@@ -86,7 +85,7 @@ spiceprefix=X
 }
 T {Min_p: 30/0.5 (6 fingers), 32 uA: gm ~300 uS, GBW = gm/Cc ~24 MHz.
 L 0.5 um keeps Cgs small: INP is driven by a ~10 kOhm follower, and a
-60/1 pair lost 10 deg PM through Cgs (docs/failures.md). Body at tail:
+60/1 pair lost 10 deg PM through Cgs (doc/failures.md). Body at tail:
 lower Vsg, CM top 1.9 V at VDD 3.6 V. Matched with Min_n.} 460 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -120 0 1 {name=l15 lab=o1}
 C {lab_pin.sym} 380 -150 0 0 {name=l16 lab=INP}

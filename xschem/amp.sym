@@ -31,4 +31,3 @@ L 7 80 -40 100 -40 {}
 T {OUT} 75 -46 0 1 0.2 0.2 {}
 T {@symname} -60 -100 0 0 0.25 0.25 {}
 T {@name} -60 75 0 0 0.25 0.25 {}
-T {Written by xschem/gen/core.py: edit that and rerun it, not this symbol.} -80 110 0 0 0.15 0.15 {hide=instance}

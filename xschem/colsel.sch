@@ -12,8 +12,7 @@ An idle copy adds ~1.5 fF of junction to BUS (15 idle: ~22 fF); off-leak 14 pA a
 (15 idle through an on-switch: < 1 uV on BUS).
 Turn-off injection: ~0.5-1 fC onto COL (driven by the follower and column source, not hold),
 1.3-2.3 fC onto BUS (after the sample instant). Checked by: settle, spread (in the channel).
-Ports: VDD VSS CSEL CSELB COL BUS.
-Written by xschem/gen/colsel.py: edit that and rerun it, not this sheet.} -500 -700 0 0 0.3 0.3 {}
+Ports: VDD VSS CSEL CSELB COL BUS.} -500 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -350 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -320 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -500 -290 0 0 {name=p3 lab=CSEL}

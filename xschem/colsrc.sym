@@ -22,4 +22,3 @@ L 7 0 60 0 80 {}
 T {VSS} 5 40 0 0 0.2 0.2 {}
 T {@symname} -40 -90 0 0 0.25 0.25 {}
 T {@name} -40 65 0 0 0.25 0.25 {}
-T {Written by xschem/gen/core.py: edit that and rerun it, not this symbol.} -60 100 0 0 0.15 0.15 {hide=instance}

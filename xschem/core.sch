@@ -4,16 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {core: the readout core, the drawn cell: amp (two-stage Miller) + colsrc (column sink) + bias diode Mb.
-Bias: IBIAS = 10 uA from the bench, a current source from VDD into IBIAS; Mb is the diode that makes NBIAS
-(= IBIAS). Mirrors: colsrc I_col 10 uA (1:1), amp pb branch 5 uA (1:2), I_tail 65 uA, I_2 ~215 uA.
-Power at tt: VDD x (amp ~290 uA) + VDD x IBIAS ~1.0 mW (limit 3 mW); I_col comes from the pixel's VDD.
-In a read: COL = the selected pixel's follower output; INP = BUS (COL through colsel); INN = OUT.
-Supply 3.0-3.6 V, -20 to 85 C. Checked by: pm, power (this cell), settle, inl, spread, typ (channel).
-Ports: VDD VSS IBIAS COL INP INN OUT.
-Layout (issue 2), matched groups, each common centroid: Min_p/Min_n; Mld_a/Mld_b; Mb/Mcol/Mnp (same L 2 um,
-10 um fingers); Mpb/Mtail/Mld2 (same L 1 um, 5 um fingers). Cc bottom plate on cz (behind Rz).
-Written by xschem/gen/core.py: edit that and rerun it, not this sheet.} -600 -760 0 0 0.3 0.3 {}
+T {core: readout core, the drawn cell (amp, column sink, bias diode)} -600 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=IBIAS}
@@ -29,8 +20,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Mb: bias diode, W/L 20/2 (2 fingers) at IBIAS 10 uA: Vgs ~0.72 V (tt),
-0.5 uA/um as Mcol, so colsrc mirrors 1:1; L 2 um for mirror accuracy.} -140 -360 0 0 0.2 0.2 {}
+T {Mb: bias diode, 20/2 (2 x 10 um) at IBIAS 10 uA: Mcol (1 finger) mirrors
+5 uA, Mnp (1 finger) 5 uA; L 2 um for mirror accuracy.} -140 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 lab=VSS}

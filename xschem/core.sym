@@ -34,4 +34,3 @@ L 7 80 -60 100 -60 {}
 T {OUT} 75 -66 0 1 0.2 0.2 {}
 T {@symname} -60 -120 0 0 0.25 0.25 {}
 T {@name} -60 95 0 0 0.25 0.25 {}
-T {Written by xschem/gen/core.py: edit that and rerun it, not this symbol.} -80 130 0 0 0.15 0.15 {hide=instance}

@@ -14,8 +14,7 @@ No static current once switched: one side of the latch is always off (rest VDD +
 at ff_hot, leakage). Defined start: IN low holds Mpd_b on, so nb = 0, na = VDD, OUT = VLO from
 power-up. Loads: up to 16 pixel gates + column wire, ~100 fF; sized for 150 fF on OUT and on OUTB.
 Checked by: bench lvlsh (every corner, both edges of OUT and OUTB <= 10 ns, VLO = 0 and 0.85 V).
-Ports: VDD VDDD VSS VLO IN OUT OUTB.
-Written by xschem/gen/lvlsh.py: edit that and rerun it, not this sheet.} -700 -900 0 0 0.3 0.3 {}
+Ports: VDD VDDD VSS VLO IN OUT OUTB.} -700 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -470 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -700 -440 0 0 {name=p3 lab=VSS}

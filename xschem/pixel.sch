@@ -4,13 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pixel: n-channel sample-and-hold pixel of the random-access array, all sg13_hv_nmos, body at VSS.
-Soft reset: VRST = VDD and gates at VDD, so PD and hold reset to about VDD - Vth(body).
-Frame: CRST resets hold, SMP shares the photodiode's charge onto hold, DRST resets PD
-and starts integration. Read: RSEL connects the follower to the column source on COL.
-Supply 3.0-3.6 V, -20 to 85 C. Follower current: the column source, 5-10 uA.
-Checked by: droop (hold leakage, pd clamp), inl (follower over the span), spread (read
-disturbance), typ (function). Ports: VDD VRST PD DRST CRST SMP RSEL COL VSS.} -400 -700 0 0 0.3 0.3 {}
+T {pixel: n-channel sample-and-hold pixel, all sg13_hv_nmos, select on the follower's drain} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VRST}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=PD}
@@ -44,7 +38,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {Mrst_h (M2), hold reset: minimum W, L 0.5: least junction on hold (leakage,
-droop) while resetting 250 fF in 200 ns (soft reset, gate at VDD).} 60 -160 0 0 0.2 0.2 {}
+droop). Flushes 250 fF to VAB in 80 ns, then soft-resets it from there.} 60 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=VRST}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=CRST}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=hold}
@@ -81,12 +75,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Msf (M5), source follower: W/L 2/1 at 5-10 uA: Vgs about 1 V at ss_cold;
-L 1 um halves DIBL and channel-length modulation, so gain varies less over
-the span (INL); its gate area adds to hold and lowers its kT/C.} 660 -360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -330 0 1 {name=l15 lab=VDD}
+T {Msf (M5), source follower: 2/1 at 5 uA, source on COL. L 1 um halves DIBL,
+so gain varies less over the span (INL). Unselected, its source stays on the
+driven COL: a floating source relaxed by 0.4 V in 100 us and moved hold
+1.7 mV through Cgs (F1); on COL the droop is under 0.01 mV.} 660 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -330 0 1 {name=l15 lab=sfd}
 C {lab_pin.sym} 580 -300 0 0 {name=l16 lab=hold}
-C {lab_pin.sym} 620 -270 0 1 {name=l17 lab=sfs}
+C {lab_pin.sym} 620 -270 0 1 {name=l17 lab=COL}
 C {lab_pin.sym} 620 -300 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=Msel
 l=0.45u
@@ -96,9 +91,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Msel (M9), row select: W/L 2/0.45, gate at VDD: a few kOhm in series with the
-follower, a drop of tens of mV at 10 uA that barely moves over the span.} 660 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -130 0 1 {name=l19 lab=sfs}
+T {Msel (M9), row select on the drain side: 2/0.45, gate at VDD. Its drop
+comes off the follower's Vds headroom, not off COL.} 660 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -130 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 -100 0 0 {name=l20 lab=RSEL}
-C {lab_pin.sym} 620 -70 0 1 {name=l21 lab=COL}
+C {lab_pin.sym} 620 -70 0 1 {name=l21 lab=sfd}
 C {lab_pin.sym} 620 -100 0 1 {name=l22 lab=VSS}

@@ -1,30 +1,14 @@
-// lavra-scan sequencer testbench (Icarus, -g2012). Serves the rtl row: prints each failed
-// check's name and, at the end, `failures = N`, N the count of failed checks.
-//
-// The bit maps are written here again from architecture.md (plus ready and valid), not taken
-// from the RTL, so a swapped or shifted bit fails (design review R2). A host model drives the
-// requests by the protocol of sequencer.sv; a monitor keeps the requests that the protocol
-// says were accepted (ready high at that edge, and frame, or rd with frame low) in a queue,
-// and matches every frame and read the sequencer starts against it, in order. Every check
-// below that runs "on each ..." is evaluated at every output change or clock cycle.
-//
-// Checks: widths (in 8, out 22); output words of the flush, a frame and a read of row 5;
-// frame and read timing; DRST before the first SMP after each reset (R1); CRST never with
-// SMP, SMP never with DRST, no RSEL from CRST to the end of SMP, one RSEL at most, CSEL only
-// with RSEL, valid only with CSEL; a read asked during CRST..SMP waits and returns its row
-// with valid; a frame asked during a read waits; the review's case (frame at 0 ns, row 5 at
-// 60 ns, row 2 at 420 ns) served in turn; a request refused by ready low is not served;
-// frame first when frame and rd come together; all 16 rows decode to their own row only;
-// every output low under rst_n (asynchronously); no accepted request lost.
+// Icarus testbench of the lavra-scan sequencer, for the rtl row
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module sequencer_tb;
 
-  // Architecture bit maps.
+  // Bit maps are copied from architecture.md rather than taken from the RTL, so a swapped or
+  // shifted bit fails (R2).
   localparam int IN_W    = 8;
-  localparam int OUT_W   = 22;
+  localparam int OUT_W   = 23;
   localparam int I_CLK   = 0;
   localparam int I_RSTN  = 1;
   localparam int I_FRAME = 2;
@@ -37,20 +21,30 @@ module sequencer_tb;
   localparam int B_CSEL  = 19;
   localparam int B_READY = 20;
   localparam int B_VALID = 21;
+  localparam int B_FLUSH = 22;
 
-  // Timing of the architecture, in ns.
-  localparam real T_CLK    = 20.0;
-  localparam real T_FLUSH  = 400.0;
-  localparam real T_CRST   = 200.0;
-  localparam real T_GAP    = 40.0;
-  localparam real T_SMP    = 200.0;
-  localparam real T_DRST   = 400.0;
-  localparam real T_LEAD   = 100.0;  // RSEL up to CSEL up
-  localparam real T_SETTLE = 150.0;  // CSEL up to OUT valid
-  localparam real T_CSEL   = 200.0;
-  localparam real T_LAG    = 20.0;   // CSEL down to RSEL down
+  // Timing in ns
+  localparam real T_CLK       = 20.0;
+  localparam real T_FLUSH     = 400.0;
+  localparam real T_CRST      = 200.0;
+  localparam real T_GAP       = 40.0;
+  localparam real T_SMP       = 200.0;
+  localparam real T_DRST      = 400.0;
+  localparam real T_VAB_FLUSH = 160.0;  // flush bit high in the reset flush
+  localparam real T_VAB_CRST  = 80.0;   // flush bit high in a frame's CRST
+  localparam real T_VAB_DRST  = 160.0;  // flush bit high in a frame's DRST
+  localparam real T_LEAD      = 100.0;  // RSEL up to CSEL up
+  localparam real T_SETTLE    = 150.0;  // CSEL up to OUT valid
+  localparam real T_CSEL      = 200.0;
+  localparam real T_LAG       = 20.0;   // CSEL down to RSEL down
 
-  localparam int OP_FRAME = 16;      // queue code of a frame; a read is its row, 0..15
+  localparam int OP_FRAME = 16;      // queue code of a frame, a read is its row (0..15)
+
+  // Reset phase of a flush pulse
+  localparam int PH_NONE  = 0;
+  localparam int PH_FLUSH = 1;
+  localparam int PH_CRST  = 2;
+  localparam int PH_DRST  = 3;
 
   logic             clk   = 1'b0;
   logic             rst_n = 1'b1;
@@ -83,7 +77,7 @@ module sequencer_tb;
   task automatic fail(input string name);
     failures++;
     if (printed < 60) begin
-      $display("FAIL %s at %0t ns", name, $time);
+      $display("FAIL %s at %0.1f ns", name, $realtime);
       printed++;
       if (printed == 60) $display("(further failures are counted, not printed)");
     end
@@ -101,6 +95,10 @@ module sequencer_tb;
     int k;
     row_of = -1;
     for (k = 0; k < 16; k++) if (r == (16'd1 << k)) row_of = k;
+  endfunction
+
+  function automatic logic [OUT_W-1:0] bit_of(input int b);
+    return {{(OUT_W - 1){1'b0}}, 1'b1} << b;
   endfunction
 
   // ------------------------------------------- acceptance (the host-visible protocol)
@@ -139,6 +137,9 @@ module sequencer_tb;
   int   last_valid_row = -1;
   real  t_flush_up = 0, t_crst_up = 0, t_crst_dn = 0, t_smp_up = 0, t_smp_dn = 0;
   real  t_drst_up = 0, t_rsel_up = 0, t_csel_up = 0, t_csel_dn = 0;
+  int   vab_phase = PH_NONE;    // phase of the flush pulse now high
+  real  t_vab_up = 0;
+  int   vab_pulses[4] = '{0, 0, 0, 0};  // flush pulses seen, by phase
 
   task automatic on_reset();
     exp_q.delete();             // rst_n discards accepted requests (documented)
@@ -146,6 +147,7 @@ module sequencer_tb;
     flush_seen = 1'b0;
     in_window = 1'b0;
     cur_row = -1;
+    vab_phase = PH_NONE;
   endtask
 
   always @(negedge rst_n) begin
@@ -170,7 +172,7 @@ module sequencer_tb;
       if (o[B_DRST] && o[B_CRST] && !p[B_DRST] && !p[B_CRST]) begin
         t_flush_up = t;
         flush_seen = 1'b1;
-        check(o == ((22'd1 << B_DRST) | (22'd1 << B_CRST)), "flush_word_drst_crst_only");
+        check(o == (bit_of(B_DRST) | bit_of(B_CRST) | bit_of(B_FLUSH)), "flush_word_drst_crst_flush");
       end
       if (!o[B_DRST] && !o[B_CRST] && p[B_DRST] && p[B_CRST]) begin
         check(near(t - t_flush_up, T_FLUSH), "flush_400ns");
@@ -247,6 +249,29 @@ module sequencer_tb;
         last_row = cur_row;
         cur_row = -1;
       end
+      // Flush bit edges and width
+      if (o[B_FLUSH] && !p[B_FLUSH]) begin
+        t_vab_up = t;
+        check((o[B_CRST] && !p[B_CRST]) || (o[B_DRST] && !p[B_DRST]),
+              "flush_rises_on_crst_or_drst_edge");
+        if (o[B_DRST] && o[B_CRST]) vab_phase = PH_FLUSH;
+        else if (o[B_CRST])         vab_phase = PH_CRST;
+        else if (o[B_DRST])         vab_phase = PH_DRST;
+        else                        vab_phase = PH_NONE;
+      end
+      if ((o[B_CRST] && !p[B_CRST]) || (o[B_DRST] && !p[B_DRST]))
+        check(o[B_FLUSH] && !p[B_FLUSH], "crst_or_drst_rises_with_flush");
+      if (!o[B_FLUSH] && p[B_FLUSH]) begin
+        check(o[B_CRST] || o[B_DRST], "flush_falls_while_crst_or_drst_high");
+        case (vab_phase)
+          PH_FLUSH: check(near(t - t_vab_up, T_VAB_FLUSH), "flush_160ns_in_reset_flush");
+          PH_CRST:  check(near(t - t_vab_up, T_VAB_CRST), "flush_80ns_in_frame_crst");
+          PH_DRST:  check(near(t - t_vab_up, T_VAB_DRST), "flush_160ns_in_frame_drst");
+          default: ;
+        endcase
+        vab_pulses[vab_phase]++;
+        vab_phase = PH_NONE;
+      end
       // Interlocks, on each output change.
       check(!(o[B_CRST] && o[B_SMP]), "crst_never_with_smp");
       check(!(o[B_SMP] && o[B_DRST]), "smp_never_with_drst");
@@ -256,6 +281,9 @@ module sequencer_tb;
       check(!o[B_CSEL] || o[B_RSEL +: 16] != 16'd0, "csel_only_with_rsel");
       check(!o[B_VALID] || o[B_CSEL], "valid_only_with_csel");
       check(!(o[B_READY] && o[B_DRST] && o[B_CRST]), "ready_low_during_flush");
+      check(!o[B_FLUSH] || o[B_CRST] || o[B_DRST], "flush_only_with_crst_or_drst");
+      check(!(o[B_FLUSH] && o[B_SMP]), "flush_never_with_smp");
+      check(!(o[B_FLUSH] && (o[B_RSEL +: 16] != 16'd0 || o[B_CSEL])), "flush_never_with_rsel_or_csel");
     end
   end
 
@@ -270,6 +298,10 @@ module sequencer_tb;
         check(!(out_v[B_SMP] && out_v[B_DRST]), "smp_never_with_drst");
         check(!((in_window || out_v[B_CRST] || out_v[B_SMP]) && out_v[B_RSEL +: 16] != 16'd0),
               "no_rsel_during_crst_to_smp");
+        check(!out_v[B_FLUSH] || out_v[B_CRST] || out_v[B_DRST], "flush_only_with_crst_or_drst");
+        check(!(out_v[B_FLUSH] && out_v[B_SMP]), "flush_never_with_smp");
+        check(!(out_v[B_FLUSH] && (out_v[B_RSEL +: 16] != 16'd0 || out_v[B_CSEL])),
+              "flush_never_with_rsel_or_csel");
       end
     end
   end
@@ -315,7 +347,7 @@ module sequencer_tb;
     while (quiet < 3 && n < 2000) begin
       @(negedge clk);
       n++;
-      if (exp_q.size() == 0 && out_v == (22'd1 << B_READY)) quiet++;
+      if (exp_q.size() == 0 && out_v == bit_of(B_READY)) quiet++;
       else quiet = 0;
     end
     check(quiet >= 3, name);
@@ -348,10 +380,6 @@ module sequencer_tb;
     check(hit, name);
   endtask
 
-  function automatic logic [OUT_W-1:0] bit_of(input int b);
-    return (22'd1 << b);
-  endfunction
-
   // ---------------------------------------------------------------- scenarios
   int mark;
   int k;
@@ -360,7 +388,7 @@ module sequencer_tb;
   initial begin : scenarios
     // Widths (R2).
     check($bits(dut.in_i) == 8, "width_in_8");
-    check($bits(dut.out_o) == 22, "width_out_22");
+    check($bits(dut.out_o) == 23, "width_out_23");
 
     // Reset at start: an asynchronous assertion, outputs low at once.
     #1 rst_n = 1'b0;
@@ -376,17 +404,20 @@ module sequencer_tb;
     fork
       host_frame();
       begin
-        // Output word in the flush: DRST and CRST only, ready low.
+        // Output words in the flush, ready low
         wait_out(bit_of(B_DRST) | bit_of(B_CRST), bit_of(B_DRST) | bit_of(B_CRST), 2000, "flush_seen_after_reset");
         @(negedge clk);
-        check(out_v == ((22'd1 << B_DRST) | (22'd1 << B_CRST)), "r2_word_flush");
-        // Output words of the frame, each mid-phase.
+        check(out_v == (bit_of(B_DRST) | bit_of(B_CRST) | bit_of(B_FLUSH)), "r2_word_flush");
+        #200 check(out_v == (bit_of(B_DRST) | bit_of(B_CRST)), "r2_word_flush_after_vab");
+        // Output words of the frame, early and mid-phase
         wait_out(bit_of(B_DRST) | bit_of(B_CRST), bit_of(B_CRST), 2000, "first_frame_crst_seen");
-        #95 check(out_v == ((22'd1 << B_CRST) | (22'd1 << B_READY)), "r2_word_frame_crst");
+        #5 check(out_v == (bit_of(B_CRST) | bit_of(B_READY) | bit_of(B_FLUSH)), "r2_word_frame_crst_vab");
+        #90 check(out_v == (bit_of(B_CRST) | bit_of(B_READY)), "r2_word_frame_crst");
         wait_out(bit_of(B_SMP), bit_of(B_SMP), 400, "first_frame_smp_seen");
-        #95 check(out_v == ((22'd1 << B_SMP) | (22'd1 << B_READY)), "r2_word_frame_smp");
+        #95 check(out_v == (bit_of(B_SMP) | bit_of(B_READY)), "r2_word_frame_smp");
         wait_out(bit_of(B_DRST), bit_of(B_DRST), 400, "first_frame_drst_seen");
-        #195 check(out_v == ((22'd1 << B_DRST) | (22'd1 << B_READY)), "r2_word_frame_drst");
+        #5 check(out_v == (bit_of(B_DRST) | bit_of(B_READY) | bit_of(B_FLUSH)), "r2_word_frame_drst_vab");
+        #190 check(out_v == (bit_of(B_DRST) | bit_of(B_READY)), "r2_word_frame_drst");
       end
     join
     wait_idle("first_frame_completes");
@@ -400,8 +431,8 @@ module sequencer_tb;
       begin
         wait_out(bit_of(B_VALID), bit_of(B_VALID), 1000, "read5_valid_seen");
         #5 snap = out_v;
-        check(snap == ((22'd1 << (B_RSEL + 5)) | (22'd1 << B_CSEL) | (22'd1 << B_READY) |
-                       (22'd1 << B_VALID)), "r2_word_read_row5");
+        check(snap == (bit_of(B_RSEL + 5) | bit_of(B_CSEL) | bit_of(B_READY) |
+                       bit_of(B_VALID)), "r2_word_read_row5");
       end
     join
     wait_idle("read5_completes");
@@ -553,6 +584,8 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 1 && ops_seen[mark] == 15, "read_after_reset_row15");
 
     check(exp_q.size() == 0, "no_accepted_request_lost");
+    check(vab_pulses[PH_FLUSH] > 0 && vab_pulses[PH_CRST] > 0 && vab_pulses[PH_DRST] > 0,
+          "flush_pulses_seen_in_every_phase");
     $display("failures = %0d", failures);
     $finish(0);
   end

@@ -65,7 +65,7 @@ yet (core layout and extraction, model, datasheet, the sequencer's flow). Only S
 signed off. CI prints signoff/pending.
 
 Headroom chain at tt and ss_cold (hold, COL, OUT at the span's top and bottom, the over-lit
-levels): docs/headroom.md. Where the build departs from the plan, and why: docs/plan-changes.md.
+levels): doc/headroom.md. Where the build departs from the plan, and why: docs/plan-changes.md.
 
 Known property, not a limit of the specification: the soft-reset pixel compresses the light
 signal near dark (the first 0.07 of the span-bottom photocurrent moved hold 13 mV where ~45 mV

@@ -10,7 +10,7 @@ where the built channel differs from it; each names the run that led to it.
 | A read asked during CRST..SMP waits | A read asked during any part of a frame waits for its end (DRST included) | One operation at a time makes every interlock hold by construction (sequencer.sv header). |
 | valid by CSEL + 150 ns | valid from CSEL + 160 ns | valid changes on the 20 ns clock; 150 ns rounded up. |
 | I_col 5-10 uA | 10 uA (IBIAS 10 uA, mirrored 1:1) | Largest current of the budget, for the largest column steps (design review R7). |
-| COL at the span bottom ~0.45 V at ss_cold | 0.35 V | The follower's Vgs at 10 uA with body effect is ~1.17 V at ss_cold. The buffer works there (pm and gain at span bottom, ss_cold); see docs/headroom.md. |
-| INL by .dc with hold forced | hold forced by a bench source that steps 25 levels of 25 mV in the same transient | The .dc through the whole channel took minutes a corner and stopped short in mismatch samples (docs/failures.md). |
+| COL at the span bottom ~0.45 V at ss_cold | 0.35 V | The follower's Vgs at 10 uA with body effect is ~1.17 V at ss_cold. The buffer works there (pm and gain at span bottom, ss_cold); see doc/headroom.md. |
+| INL by .dc with hold forced | hold forced by a bench source that steps 25 levels of 25 mV in the same transient | The .dc through the whole channel took minutes a corner and stopped short in mismatch samples (doc/failures.md). |
 | Benches from an operating point | every channel bench powers up from 0 V (`uic`) and flushes | The channel has no well-posed operating point (latches, floating holds); it failed at ff_hot. |
-| default simulator settings | gmin 1e-15 S and reltol 1e-5 in benches with floating hold nodes | The default gmin drains hold at several pA, more than the kit's own leakage (docs/failures.md). |
+| default simulator settings | gmin 1e-15 S and reltol 1e-5 in benches with floating hold nodes | The default gmin drains hold at several pA, more than the kit's own leakage (doc/failures.md). |
