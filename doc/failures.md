@@ -23,7 +23,29 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/lavra-sca
   it stays a known property of the soft-reset pixel (README). The typ bench places its in-span
   levels so that they stay >= 40 mV apart (lavra/host.py).
 
+- **Image lag of 50 mV and a dark level that climbed 66.8 mV over 30 frames** (lag bench at tt with
+  the flush held off, 2026-12-22; review of the first cut, F10). Cause: the soft reset (VRST =
+  VDD, gates at VDD) ends in subthreshold, so the level it reaches depends on where the node
+  started. Fix: a flushed reset. VRST is pulled to VAB at the start of every reset, so PD and
+  hold always start the soft reset from VAB. Lag is now below 0.001 mV and drift at most
+  0.065 mV at every corner (lag bench).
+- **Hold droop of 2.004 mV at the span bottom, ff_hot** (review of the first cut, F1). Cause: the
+  follower's source floated while its row was off, relaxed by ~0.4 V in 100 us and moved hold
+  through the follower's gate-source capacitance. Tried first, in a development copy of the droop
+  bench at ff_hot (bottom 0.64 V below dark): a 1 um long row select gave 0.47 mV with the source
+  left high and 0.56 mV after a read; a 1 um wide follower gave 1.07 and 0.16 mV; both together
+  0.31 and 0.27 mV. The follower's own subthreshold climb after a read stayed in every variant.
+  Fix: the row select moved to the follower's drain, so the source is COL, a driven node. Droop
+  is now at most 0.004 mV at the 85 C corners (droop bench).
+
 ## Channel
+
+- **Over-range read took 145.7 ns at ff_hot_lv** (settle, ff_hot_lv; review of the first cut,
+  F11). Cause: with 10 uA in the column sink the follower's Vgs put an over-lit pixel's COL at
+  0.14 V, where the column sink and the buffer's output stage leave saturation; OUT landed fast
+  and then crept 4 mV. A column sink with half the Vdsat at 10 uA (40/2) did not help (147.8 ns).
+  Fix: the column sink at 5 uA (Mcol one 10 um finger), which lowers the follower's Vgs by
+  ~0.1 V: the same read takes 69 ns.
 
 - **Read of an over-lit pixel took 161 ns at tt (limit 150 ns).** settle bench, tt, VAB 0.85 V.
   Cause: the over-lit pixel's hold (1.05 V) put COL at 0.13 V, below the buffer's output range
@@ -53,6 +75,14 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/lavra-sca
 - **pm bench found no unity crossing** (a bench failure): its operating point failed and fell back
   on a transient one with the 1 TH loop-break inductor. Cause: floating nodes in the dark-level
   pixel. Fix: that pixel's follower reads into its own sink; 100 GOhm from its hold to ground.
+
+## Benches
+
+- **lag bench stopped with 'timestep too small' at ff_hot** in the level shifter's latch
+  (xdrv_smp.na) at the second frame's SMP edge. Cause: a 10 ns time-step ceiling over the
+  integration let ngspice arrive at the edge with too large a step. Fix: a 5 ns ceiling.
+- **signoff refused droop_mv = 0.004 as not in mV.** With the row select on the drain side the
+  droop is microvolts. Fix: the bench lists droop_mv (and lag, drift_mv) as printed in mV.
 
 ## Level shifter
 
