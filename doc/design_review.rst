@@ -1,0 +1,182 @@
+Design review of lavra-scan
+===========================
+
+The plan was reviewed before any circuit existed (findings R1-R11), its host interface and span
+again before the first cut landed (S1-S2), and the first cut itself (F1-F12). Every finding
+stands below with the case that showed it, how severe it is, what was done, and the test or run
+that covers it now. A test named "fails on the fault" means a planted patch under tests/faults/
+that signoff applies to a copy, and that row fails there. Figures name their run; "CI run" is
+the clean-clone ``make test`` run that the README's results table comes from.
+
+Severity: **high** breaks a binding row or the function, **medium** hides a miss or costs margin,
+**low** is a house rule or a document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The first SMP after reset shares a photodiode that was never reset, so every pixel lands
+       at one level whatever the light.
+     - high
+     - The sequencer flushes DRST and CRST (with VRST at VAB for the first 160 ns) on leaving
+       reset; every bench runs a priming frame before the sampling frame.
+     - rtl testbench check ``r1_drst_before_first_smp_after_reset``, row logic_bench; fails on
+       the fault seq_no_flush (16 failed checks, ``make rtl-check``); typ checks each hold
+       against its photocurrent (row typ_holds).
+   * - R2
+     - Output vector one bit too wide: CSEL falls to bit 19 and reads select row k-1.
+     - high
+     - One bit map, written in the RTL and again in the testbench: out[22:0] with 20 ready,
+       21 valid, 22 flush.
+     - rtl testbench widths and exact words; fails on the fault seq_swap_bits (538 failed
+       checks); typ: every read returns its own row (rows function_typ, function).
+   * - R3
+     - An over-lit photodiode drains hold through the sample transistor.
+     - high
+     - Anti-blooming clamp (DRST off level VAB = 1.2 V), sample transistor 0.3/2 um.
+     - droop bench, pixel A: over-lit PD for 100 us, pd_min_v the clamp (0.516 V at ff_hot).
+       The planted fault "sample transistor at L = 0.45 um" is not kept: in this kit's
+       sg13_hv_nmos it leaks no more at Vgs = 0 than at 2 um (droop 0.003 mV and leak 23.9 fA
+       at ff_hot either way; droop and leak benches on a copy, 2026-12-23), so no row fails.
+   * - R4
+     - Hold leakage budget at the limit at ff_hot (5 pA over 100 us on 225 fF is 2.2 mV).
+     - medium
+     - Budget 2 pA; minimum-width reset and sample devices.
+     - leak bench, one operating point of the hold node's own devices at the 85 C corners
+       (row leak, at most 2 pA; 23.9 fA at ff_hot); droop row.
+   * - R5
+     - INL through 16 pixels counts the followers' mismatch as nonlinearity.
+     - high
+     - INL on one pixel path, hold forced below that pixel's own dark level; offsets apart.
+     - inl bench (rows inl, inl_mc); pytest known answer: a line plus per-pixel offsets gives
+       per-pixel INL 0.
+   * - R6
+     - The level shifter may not flip at VDDD 1.08 V, ss, -20 C.
+     - high
+     - lv input inverter on VDDD, pull-downs sized at ss_cold against current-limited PMOS.
+     - lvlsh bench at every corner from a bridge at the corner's VDDD (row lvlsh); sf and fs at
+       -20 C, 3.0 V in doc/corners.md.
+   * - R7
+     - The settle bench measured only in-span steps.
+     - high
+     - Column sink and slew sized for dark to clamped saturated; over-range reads kept in the
+       bench.
+     - settle bench: first read, dark to saturated and back, in-span steps, a read after 100 us
+       idle, at every corner, on the extracted core, and over mismatch (rows settle,
+       settle_mc).
+   * - R8
+     - Read disturbance budget larger than the spread limit.
+     - medium
+     - At most 0.1 fC between reads; deterministic spread at most 0.5 mV.
+     - spread bench at every corner after an over-lit read (row read_spread). The model's
+       10-read noise range comes with the model.
+   * - R9
+     - Phase margin relied on pole-zero cancellation that holds only at tt.
+     - medium
+     - p2 at least 3 GBW at the slow corners, Rz about 1.5/gm6 (left half-plane zero).
+     - pm bench at the span's top, middle and bottom COL levels, every corner, extracted core
+       (rows pm, pm_core). Rz shorted: see the layout helper's figure in the README's fault
+       list; kept as a fault only where a row fails.
+   * - R10
+     - CI time had no budget.
+     - medium
+     - Only typ runs d_cosim; INL by a stepped transient; settle and spread PWL-driven.
+     - Per-bench wall time in the README, from the CI run.
+   * - R11
+     - Noise contributions may come out negative or nan, and kT/C may be added unweighted.
+     - medium
+     - The model prints each device's contribution and fails on a negative or nan; kT/C
+       weighted by the charge-sharing ratios.
+     - Not built yet: the model (signoff/pending, model).
+   * - S1
+     - The host cannot tell when a delayed read is on OUT, and a second request may be lost.
+     - high
+     - ready and valid, one pending slot.
+     - rtl testbench (the review's case: frame at 0 ns, row 5 at 60 ns, row 2 at 420 ns);
+       typ asks row 5 during the sampling frame and row 2 during row 5's read.
+   * - S2
+     - The 0.6 V hold span was checked only at typical.
+     - medium
+     - The span is printed at every corner; inl prints nothing where the span is short.
+     - settle bench, row span at every corner (0.910 V at ss_cold, 2026-12-23); the model's dr
+       will follow the same rule.
+   * - F1
+     - Droop bench missed the span bottom: 0.69 V below dark at ff_hot gave 2.004 mV, the
+       follower's floating source relaxing through its gate-source capacitance.
+     - high
+     - Row select moved to the follower's drain, so the follower's source is the driven COL.
+     - droop bench: bottom pixels at least 0.6 V below that corner's dark level (checked in
+       the deck), the follower left by a frame and by a read; 0.004 mV at ff_hot (droop,
+       2026-12-23).
+   * - F2
+     - The worst read is an over-range one, out of the buffer's linear range (OUT at 35 mV at
+       ss_hot).
+     - medium
+     - Kept in the settle bench, as asked. With the 5 uA column sink it is still the worst read
+       (116 ns at ss_hot on the schematic, 2026-12-23).
+     - settle on the extracted core at every corner and over mismatch.
+   * - F3
+     - Power left out the column sink's current.
+     - low
+     - The read pixel hangs on the core's supply in the power bench, so I_col is counted.
+     - power bench, row power.
+   * - F4
+     - Five sheets were written by a script.
+     - low
+     - xschem/gen removed; the sheets are the source.
+     - Review of the tree.
+   * - F5
+     - The review table was not where the specification keeps it.
+     - low
+     - docs/ moved to doc/; this table.
+     - Review of the tree.
+   * - F6
+     - Stale VAB of 0.85 V in the lvlsh bench and the channel's head.
+     - low
+     - Both take VAB from the shared conditions (1.2 V).
+     - lvlsh bench prints vlo_out_v = 1.2.
+   * - F7
+     - No circuit or layout fault.
+     - medium
+     - A circuit fault (Miller capacitor at a quarter of its area, in the sheet and the layout)
+       and a layout fault in layout/core.tcl.
+     - signoff faults: core_cc_quarter fails pm and pm_core; the layout fault fails lvs of
+       signoff/core.toml.
+   * - F8
+     - The whole channel with its logic ran at tt only.
+     - medium
+     - typ runs at every corner.
+     - Row function at every corner (0 wrong reads at all five, typ, 2026-12-23).
+   * - F9
+     - File heads summarise ports, steps and tests.
+     - low
+     - The sheets, decks and RTL touched here open with one line; the rest follows with the
+       style pass.
+     - Review of the tree.
+   * - F10
+     - The soft reset carried the last frame into the next: 93 mV of lag, and the dark level
+       climbing 66 mV over 30 frames.
+     - high
+     - Flushed reset: VRST is pulled to VAB at the start of every reset by a 21st level
+       shifter under the sequencer's flush bit, so every soft reset starts from VAB.
+     - lag bench at every corner (rows lag and drift, at most 1 mV; with the flush held off
+       it reads 50 mV of lag and 66.8 mV of drift at tt); typ changes the light of rows 0, 3,
+       9 and 14 between the priming and the sampling frame.
+   * - F11
+     - At ff, 85 C, 3.0 V the over-range read took 145.7 ns (168 ns in one mismatch sample), OUT
+       on the buffer's floor.
+     - high
+     - Column sink at 5 uA: the follower's Vgs is ~0.1 V lower and the read leaves the floor
+       (69 ns at ff_hot_lv on the schematic).
+     - settle at the locked corner ff_hot_lv; 20 mismatch samples there in doc/corners.md.
+   * - F12
+     - Drivers glitch at power-up when VDD comes before VDDD.
+     - low
+     - Harmless to data (the flush follows rst_n); the supply order goes in the datasheet.
+     - Not built yet: the datasheet (signoff/pending, datasheet).
