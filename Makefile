@@ -1,5 +1,4 @@
-# lavra-scan: the make targets of the specification (typ corners mc layout model datasheet test).
-# xschem netlists and every run go to build/, which is never committed.
+# lavra-scan make targets
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -11,7 +10,7 @@ CELLS      := pixel lvlsh colsel amp colsrc core
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 # the transistor benches of the specification's rows (typ runs the sequencer and is apart)
-BENCHES    := inl settle spread droop pm power lvlsh
+BENCHES    := inl settle spread droop leak lag pm power lvlsh
 JOBS       ?= $(shell nproc)
 
 .PHONY: all netlists typ corners mc layout model datasheet test pytest signoff clean
@@ -29,30 +28,32 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 # The whole channel at typical, run by the sequencer (d_cosim): reads 5, 2, 5, 5, 5, then the
 # other rows; prints each read and the figures.
-typ: netlists rtl
+typ: netlists rtl build/layout/core.gds
 	signoff sim $(CONFIG) typ --corner tt --out build/signoff/typ
 	@grep -E '^(read|wrong_reads|hold_span_v|hold_errors|gain)' build/signoff/typ/spec/typ/tt/post.log
 
 # Every transistor bench at every corner its rows name (no mismatch samples).
-corners: netlists
+corners: netlists rtl build/layout/core.gds
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners
 	@cat build/signoff/corners/spec/table.md
 
 # Mismatch: the rows with samples (inl_mc, settle_mc), 20 samples at typical.
-mc: netlists
+mc: netlists build/layout/core.gds
 	signoff sim $(CONFIG) inl settle --corner tt -j $(JOBS) --out build/signoff/mc
 	@cat build/signoff/mc/spec/table.md
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending (lavra-scan:$@)" >&2; exit 1
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
-signoff: netlists rtl
+# The whole sign-off, on both configurations: the drawn core alone (signoff/core.toml), then the
+# channel. Each run's last line is its verdict (only SIGNOFF PASS is signed off).
+signoff: netlists rtl build/layout/core.gds
 	@echo "signoff/pending (items not met or not built yet):"; cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml -j $(JOBS)
+	signoff run $(CONFIG) -j $(JOBS)
 
 test: pytest signoff
 
@@ -60,3 +61,4 @@ clean:
 	rm -rf build
 
 include rtl/rtl.mk
+include layout/layout.mk

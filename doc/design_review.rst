@@ -81,8 +81,9 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - medium
      - p2 at least 3 GBW at the slow corners, Rz about 1.5/gm6 (left half-plane zero).
      - pm bench at the span's top, middle and bottom COL levels, every corner, extracted core
-       (rows pm, pm_core). Rz shorted: see the layout helper's figure in the README's fault
-       list; kept as a fault only where a row fails.
+       (rows pm, pm_core). Rz shorted on the extracted core still gives 62.5 deg at ff_hot and
+       ff_hot_lv (65.2 at tt; a copy with Rz shorted in sheet and layout, 2026-12-23), so no
+       row fails and it is not kept as a fault; Rz is worth about 6 deg at the fast corners.
    * - R10
      - CI time had no budget.
      - medium
@@ -146,8 +147,9 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - medium
      - A circuit fault (Miller capacitor at a quarter of its area, in the sheet and the layout)
        and a layout fault in layout/core.tcl.
-     - signoff faults: core_cc_quarter fails pm and pm_core; the layout fault fails lvs of
-       signoff/core.toml.
+     - signoff faults: core_cc_quarter (Cc 18 x 18 um in sheet and layout) gives pm 29.4 deg
+       at ff_hot on the extracted core and fails pm and pm_core; core_pair_swapped (the input
+       pair's gate contacts swapped in layout/core.tcl) fails lvs of signoff/core.toml.
    * - F8
      - The whole channel with its logic ran at tt only.
      - medium

@@ -84,6 +84,28 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/lavra-sca
 - **signoff refused droop_mv = 0.004 as not in mV.** With the row select on the drain side the
   droop is microvolts. Fix: the bench lists droop_mv (and lag, drift_mv) as printed in mV.
 
+## Core layout (layout/core.tcl)
+
+Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
+
+- **Metal2 spacing in every multi-finger row (M2.b, 0.21 um).** With `conn_gates 1` and the
+  default gate vias the generator draws a Metal2 gate bar 0.105 um from every source and drain
+  strip. Fix: `viagate 0`, so the gates join in Metal1; they leave each row through its diode
+  link (Mb, Mld_a, Mpb) or, for Mcs, through a Metal1 bar to a via stack.
+- **Metal2 area on the input pair's gate pads (M2.d, 0.144 um2).** The 0.5 um fingers with
+  separate gates have 0.28 x 0.29 um pads. Fix: every pad gets a Metal2 stub towards its track.
+- **ThickGateOx under 0.86 um along the guard rings (TGO.f).** The kit's ring procedures draw
+  0.3 um of hv diffusion and the marker grows only 0.27 um each side. Fix: one thick-oxide marker
+  over each hv band (a MASKHINTS_THKOX property).
+- **Metal1 width and space at the PMOS rows' gate link (M1.a, M1.b).** The link started 0.17 um
+  from a strip and only touched one gate bar. Fix: the link runs exactly from bar to bar.
+- **Metal2 space at the pair's top gate stubs (M2.b).** The stubs started 0.03 um above the
+  source and drain strips. Fix: they start at the gate pad.
+- **Cc came out at 30 x 30 um.** The cap_cmim generator limits a side to 30 um unless told
+  otherwise. Fix: `wmax 40 lmax 40` on Cc; LVS compares its size.
+- **rppd without EXTBlock.** Magic writes Rz without the EXTBlock layer (signoff help drawn).
+  Fix: a MASKHINTS_EXTBLOCK property on Rz.
+
 ## Level shifter
 
 - **First sizing flipped with too little margin:** pull-up 0.5/1, pull-down 2/0.45 passed every
