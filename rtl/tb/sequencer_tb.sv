@@ -5,7 +5,7 @@
 
 module sequencer_tb;
 
-  // Bit maps are copied from architecture.md rather than taken from the RTL, so a swapped or
+  // Bit maps are copied from the architecture (bit maps) rather than taken from the RTL, so a swapped or
   // shifted bit fails (R2).
   localparam int IN_W    = 8;
   localparam int OUT_W   = 23;

@@ -16,7 +16,7 @@ reads that value as often as the host asks within one integration period.
 ```
  host (bench): clk rst_n frame rd addr[3:0]  <-- ready valid       VDDD 1.2 V | VDD 3.0-3.6 V
       |
- [sequencer.sv, d_cosim] --drst crst smp rsel[15:0] csel--> [lvlsh x20] --gates 0/VDD (DRST: VAB/VDD)-->
+ [sequencer.sv, d_cosim] --flush drst crst smp rsel[15:0] csel--> [lvlsh x21] --gates 0/VDD (DRST: VAB/VDD), VRST VAB/VDD-->
                                                               |
  PD0..15 (bench photodiodes) -> [column: 16 x pixel] --COL--> [colsel] --BUS--> [core: amp] --OUT--> 5 pF
                                         |                 15 idle colsel on BUS   |
@@ -24,12 +24,18 @@ reads that value as often as the host asks within one integration period.
 ```
 
 pixel (xschem/pixel.sch): diode reset, hold reset, sample pass transistor, source follower and
-row select, all sg13_hv_nmos; 250 fF cap_cmim hold. lvlsh: lv input inverters on VDDD, hv latch
-with current-limited PMOS, hv output inverters whose low rail is VLO (VAB for DRST: the
-anti-blooming clamp). colsel: hv transmission gate. core: amp (hv PMOS input pair, Miller Cc
-with rppd Rz) + colsrc (one hv NMOS sink, 10 uA) + the bias diode. spice/column.spice and
-spice/channel.spice are the levels above the cells; rtl/sequencer.sv the sequencer (with ready
-and valid for the host, one pending request).
+row select on the follower's drain, all sg13_hv_nmos; 250 fF cap_cmim hold. The reset is
+flushed: the reset drain VRST is pulled to VAB at the start of every reset, then returns to VDD
+for a soft reset that starts from the same level every frame, so nothing of the last frame
+remains. lvlsh: lv input inverters on VDDD, hv latch with current-limited PMOS, hv output
+inverters whose low rail is VLO (VAB for DRST, the anti-blooming clamp, and for VRST). colsel:
+hv transmission gate. core: amp (hv PMOS input pair, Miller Cc with rppd Rz) + colsrc (one hv
+NMOS sink, 5 uA) + the bias diode; it is drawn in Magic (layout/core.tcl) and simulated
+extracted. spice/column.spice and spice/channel.spice are the levels above the cells;
+rtl/sequencer.sv the sequencer (ready and valid for the host, one pending request, flush for
+VRST).
+
+![core layout](doc/plots/core_layout.png)
 
 ## Results
 
