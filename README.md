@@ -39,57 +39,77 @@ VRST).
 
 ## Results
 
-From `make test` (pytest, then `signoff run signoff/lavra-scan.toml`), run by `.ci/run` on a clean
-clone at commit 4602f63 with an empty HOME, 2026-12-22: 11 min 5 s on 8 cores, last line
-SIGNOFF OPEN (everything that failed stands in signoff/pending). Every figure is on the
-schematic (no layout is drawn yet). Worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
--20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C); mismatch rows over 20 samples at tt.
+From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
+run by `.ci/run` on a clean clone with an empty HOME at commit COMMIT, 2026-12-23: WALL on 8
+cores. The drawn core ends SIGNOFF PASS (DRC 0 errors, LVS match, 2 of 2 faults caught); the
+channel ends SIGNOFF OPEN (everything that failed stands in signoff/pending). Worst over the
+corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and
+ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt. "Extracted" means the readout
+core is its Magic extraction (capacitance only) while the pixels, drivers and column select
+are schematics; "schematic" means no drawn block takes part.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| inl: best-fit INL, hold to output, 0.6 V span | <= 1 % of span | 0.177 % | ss_cold | met on the schematic; extracted core pending |
-| settle: read settling to 2 mV, into 5 pF | <= 150 ns | 114.7 ns | ss_hot | met on the schematic; extracted core pending |
-| read_spread: ten reads of one pixel | <= 1 mV | 0.059 mV | ss_hot | met |
-| droop: hold droop over 100 us at 85 C | <= 2 mV | 1.58 mV | ff_hot | met |
-| pm: phase margin into 5 pF | >= 60 deg | 69.1 deg | ff_hot | met on the schematic; extracted core pending |
-| dr: dynamic range (model, worst corner) | >= 66 dB | - | - | pending: model not built |
-| power: amplifier + column source | <= 3 mW | 1.004 mW | tt | met |
-| model_inl_gap: model INL vs transistors | <= 0.3 % | - | - | pending: model not built |
-| inl_mc: INL over mismatch | <= 1 % | 0.139 % | tt, sample 3 | met on the schematic |
-| settle_mc: settling over mismatch | <= 150 ns | 62.8 ns | tt, sample 18 | met on the schematic |
-| inl_stretch (stretch) | <= 0.3 % | 0.177 % | ss_cold | met |
-| dr_stretch (stretch) | >= 70 dB | - | - | pending: model not built |
-| typ_reads (own): reads not returning their row | 0 | 0 | tt | met |
-| typ_span (own): dark to over-lit hold span | >= 0.6 V | 1.156 V | tt | met |
-| typ_holds (own): holds out of order with light | 0 | 0 | tt | met |
-| span (own): pixel's hold span at each corner | >= 0.6 V | 0.965 V | ss_cold | met |
-| lvlsh (own): level-shifter edge delay | <= 10 ns | 4.64 ns | ss_hot | met |
-| rtl (own): sequencer testbench failures | 0 | 0 | - | met; planted faults (no reset flush, two output bits swapped) caught |
+| Row | Limit | Worst | At | Netlist | Status |
+|---|---|---|---|---|---|
+| inl: best-fit INL, hold to output, 0.6 V span | <= 1 % of span | 0.184 % | ss_cold | extracted | met |
+| settle: read settling to 2 mV, into 5 pF | <= 150 ns | 65.6 ns | ss_hot | extracted | met |
+| read_spread: ten reads of one pixel | <= 1 mV | 0.043 mV | ss_hot | extracted | met |
+| droop: hold droop over 100 us at 85 C | <= 2 mV | 0.004 mV | ff_hot | extracted | met |
+| pm: phase margin into 5 pF | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
+| pm_core: the same, core alone (signoff/core.toml) | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
+| dr: dynamic range (model, worst corner) | >= 66 dB | - | - | - | pending: model not built |
+| power: amplifier + column source | <= 3 mW | 1.020 mW | tt | extracted | met |
+| model_inl_gap: model INL vs transistors | <= 0.3 % | - | - | - | pending: model not built |
+| inl_mc: INL over mismatch | <= 1 % | 0.157 % | tt, sample 3 | extracted | met |
+| settle_mc: settling over mismatch | <= 150 ns | 62.9 ns | tt, sample 10 | extracted | met |
+| inl_stretch (stretch) | <= 0.3 % | 0.184 % | ss_cold | extracted | met |
+| dr_stretch (stretch) | >= 70 dB | - | - | - | not measured: model not built |
+| function_typ: reads not returning their row, tt | 0 | 0 | tt | extracted | met |
+| function: the same at every corner | 0 | 0 | all five | extracted | met |
+| logic_bench: sequencer testbench failures | 0 | 0 | - | RTL | met; both sequencer faults caught |
+| logic_setup_slack, logic_hold_slack, logic_route | >= 0 ns, 0 | - | - | - | pending: flow not built |
+| typ_span (own): dark to over-lit hold span | >= 0.6 V | 1.085 V | tt | extracted | met |
+| typ_holds (own): holds out of order with light | 0 | 0 | tt | extracted | met |
+| span (own): pixel's hold span at each corner | >= 0.6 V | 0.910 V | ss_cold | extracted | met |
+| lag (own): hold one frame after a bright frame | <= 1 mV | below 0.001 mV | every corner | schematic | met |
+| drift (own): dark level over 30 frames | <= 1 mV | 0.065 mV | ss_hot | schematic | met |
+| leak (own): hold-node leakage | <= 2 pA | 23.9 fA | ff_hot | schematic | met |
+| lvlsh (own): level-shifter edge delay | <= 10 ns | 5.33 ns | ss_hot | schematic | met |
 
-dr and model_inl_gap have no bench yet; they stand in signoff/pending with the parts not built
-yet (core layout and extraction, model, datasheet, the sequencer's flow). Only SIGNOFF PASS is
-signed off. CI prints signoff/pending.
+The planted faults are caught: the sequencer without its reset flush and with two output bits
+swapped (logic_bench), the Miller capacitor drawn at a quarter of its area in sheet and layout
+(pm 29.4 deg at ff_hot; pm and pm_core), and the input pair's gate contacts swapped in the
+layout (LVS of signoff/core.toml). The core is 120.1 x 45.5 um (5461 um2).
 
-Headroom chain at tt and ss_cold (hold, COL, OUT at the span's top and bottom, the over-lit
-levels): doc/headroom.md. Where the build departs from the plan, and why: docs/plan-changes.md.
+Wall time of each bench at its slowest corner in that run, eight runs sharing the cores: typ
+433 s (ss_cold), spread 135 s (ss_cold), settle 113 s (ff_hot), lag 66 s (ff_hot), inl 49 s
+(tt), droop 10 s, lvlsh 6 s, pm and power 3 s, leak and rtl under 1 s.
 
-Known property, not a limit of the specification: the soft-reset pixel compresses the light
-signal near dark (the first 0.07 of the span-bottom photocurrent moved hold 13 mV where ~45 mV
-is linear; typ at tt), because the sample transistor shares charge in subthreshold there.
+The crossings that the specification's ranges allow beyond the five corners (ss at -20 C and
+3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI, on
+the schematic; every bench met its limit there: doc/corners.md, with settle over 20 mismatch
+samples at ff_hot_lv (worst 75.3 ns). Headroom chain at tt and ss_cold: doc/headroom.md. Where
+the build departs from the plan, and why: doc/plan-changes.md. The review table, each finding
+with its test or run: doc/design_review.rst.
+
+Known property, not a limit of the specification: the pixel compresses the light signal near
+dark (the first 0.12 of the span-bottom photocurrent moved hold 51 mV where ~76 mV is linear;
+typ at tt, 2026-12-23), because the sample transistor shares charge in subthreshold there.
 
 ## Use
 
     make typ     # the whole channel at typical through the sequencer: reads 5, 2, 5, 5, 5, then every row
-    make test    # pytest, then signoff run signoff/lavra-scan.toml (its last line is the verdict)
+    make layout  # draws the core (build/layout/core.gds), extracts it, prints DRC and LVS
+    make test    # pytest, then signoff run on signoff/core.toml and signoff/lavra-scan.toml
 
 Also `make corners` (every transistor bench at every corner), `make mc` (20 mismatch samples of
-inl and settle at typical). `make layout`, `make model` and `make datasheet` are not built yet:
-they exit 1 and point at signoff/pending.
+inl and settle at typical). `make model` and `make datasheet` are not built yet: they exit 1
+and point at signoff/pending.
 
 ## Tools the project needs
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng), xschem, Icarus Verilog, Verilator
-(lint), Python 3 with the packages of requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and
+(lint), Magic, Netgen and KLayout (the core's layout, LVS and DRC), Python 3 with the packages of
+requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and
 `signoff`, the project's sign-off tool: only a last line SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending. `.ci/run` installs what it can
 and runs `make test`.
@@ -98,13 +118,14 @@ and runs `make test`.
 
 | Folder | What |
 |---|---|
-| xschem/ | leaf cells pixel, lvlsh, colsel, amp, colsrc, core (.sch + .sym); xschem/gen/ writes all but pixel |
+| xschem/ | leaf cells pixel, lvlsh, colsel, amp, colsrc, core (.sch + .sym), the schematic source |
+| layout/ | core.tcl (the readout core in Magic), layout.mk |
 | spice/ | column.spice, channel.spice (hand-written levels), sequencer.spice (d_cosim wrapper) |
 | rtl/ | sequencer.sv, its testbench (rtl/tb/) and rtl.mk |
 | benches/ | one ngspice deck a bench; photodiode.spice (bench model), conditions, frames, fixture includes |
 | lavra/ | Python: raw reading (spicelib), INL and settling measures, post scripts, the typ host |
 | tests/ | pytest with known answers; tests/faults/*.patch (deliberate test bugs) |
-| signoff/ | lavra-scan.toml, lavra-scan.limits.toml (locked copy), pending |
-| docs/ | review.md (findings R1-R11 and their tests), failures.md (design failures), headroom.md |
+| signoff/ | lavra-scan.toml, core.toml, the locked limits copies, pending |
+| doc/ | design_review.rst (every finding and its test), failures.md, corners.md, headroom.md, plan-changes.md, plots/ |
 
 Netlists and runs go to build/, never committed.
