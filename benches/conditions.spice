@@ -3,7 +3,7 @@
 * i_bot   span-bottom photocurrent: over t_int it moves hold about 0.6 V below its dark level at tt
 *         (PD swing ~1.36 V on ~200 fF; charge-sharing ratio ~0.44, architecture: operating point)
 * i_over  over-lit photocurrent, 10 x i_bot (design review R3: droop, settle, spread)
-* vab     DRST's off level, the anti-blooming bias (architecture: anti-blooming). 1.2 V, not the
+* vab     DRST's off level (the anti-blooming bias) and VRST's flush level. 1.2 V, not the
 *         plan's 0.85 V: at 0.85 V an over-lit pixel read 0.13 V on COL at tt, below the buffer's
 *         output range, and its read took 161 ns (doc/failures.md); 1.2 V keeps the span >= 0.6 V
 *         at ss_cold (the settle bench prints it at every corner).

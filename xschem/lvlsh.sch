@@ -4,17 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lvlsh: hv level-shifting driver. IN (VDDD logic, 1.08-1.32 V) -> OUT in phase, OUTB its complement,
-swinging VLO..VDD (VDD 3.0-3.6 V, -20 to 85 C). VLO = VSS for most drivers; the DRST driver takes
-VLO = VAB ~0.85 V (anti-blooming off level); the output NMOS body stays at VSS.
-Two lv inverters on VDDD (inb, ind) drive the hv latch pull-downs Mpd_a/Mpd_b; the cross-coupled hv
-PMOS Mpu_a/Mpu_b are current-limited by their long channel, so the pull-downs win at VDDD 1.08 V,
-ss, -20 C (design review R6). The output inverters' NMOS sources sit on VLO.
-No static current once switched: one side of the latch is always off (rest VDD + VDDD current 5.6 nA
-at ff_hot, leakage). Defined start: IN low holds Mpd_b on, so nb = 0, na = VDD, OUT = VLO from
-power-up. Loads: up to 16 pixel gates + column wire, ~100 fF; sized for 150 fF on OUT and on OUTB.
-Checked by: bench lvlsh (every corner, both edges of OUT and OUTB <= 10 ns, VLO = 0 and 0.85 V).
-Ports: VDD VDDD VSS VLO IN OUT OUTB.} -700 -900 0 0 0.3 0.3 {}
+T {lvlsh: hv level-shifting driver, VDDD logic in, VLO..VDD out} -700 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -470 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -700 -440 0 0 {name=p3 lab=VSS}
@@ -158,7 +148,7 @@ C {lab_pin.sym} 880 -300 0 0 {name=l38 lab=na}
 C {lab_pin.sym} 920 -270 0 1 {name=l39 lab=VLO}
 C {lab_pin.sym} 920 -300 0 1 {name=l40 lab=VSS}
 T {Mout_n/Moutb_n, output NMOS: W/L 1.5/0.45, source on VLO, body VSS:
-Vgs >= 2.15 V even at VLO = 0.85 V; discharges 150 fF in ~1 ns.} 960 -360 0 0 0.2 0.2 {}
+Vgs >= 1.8 V with VLO at VAB (1.2 V, DRST and VRST drivers).} 960 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -50 0 0 {name=Moutb_p
 l=0.4u
 w=3u
