@@ -40,8 +40,8 @@ VRST).
 ## Results
 
 From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
-run by `.ci/run` on a clean clone with an empty HOME at commit COMMIT, 2026-12-23: WALL on 8
-cores. The drawn core ends SIGNOFF PASS (DRC 0 errors, LVS match, 2 of 2 faults caught); the
+run by `.ci/run` on a clean clone with an empty HOME at commit b555af4, 2026-12-23: 17 min 7 s on 8
+cores, with ../shared beside the clone (lock check passed in both). The drawn core ends SIGNOFF PASS (DRC 0 errors, LVS match, 2 of 2 faults caught); the
 channel ends SIGNOFF OPEN (everything that failed stands in signoff/pending). Worst over the
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and
 ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt. "Extracted" means the readout
@@ -81,8 +81,8 @@ swapped (logic_bench), the Miller capacitor drawn at a quarter of its area in sh
 layout (LVS of signoff/core.toml). The core is 120.1 x 45.5 um (5461 um2).
 
 Wall time of each bench at its slowest corner in that run, eight runs sharing the cores: typ
-433 s (ss_cold), spread 135 s (ss_cold), settle 113 s (ff_hot), lag 66 s (ff_hot), inl 49 s
-(tt), droop 10 s, lvlsh 6 s, pm and power 3 s, leak and rtl under 1 s.
+462 s (ff_hot), spread 141 s (ss_cold), settle 122 s (ss_cold), lag 80 s (ss_cold), inl 56 s
+(tt), droop 9 s, lvlsh 6 s, pm 3 s, power 2 s, leak and rtl under 1 s; signoff/core.toml 17 s.
 
 The crossings that the specification's ranges allow beyond the five corners (ss at -20 C and
 3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI, on
