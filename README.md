@@ -40,9 +40,9 @@ VRST).
 ## Results
 
 From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
-run by `.ci/run` on a clean clone with an empty HOME at commit b555af4, 2026-12-23: 17 min 7 s on 8
-cores, with ../shared beside the clone (lock check passed in both). The drawn core ends SIGNOFF PASS (DRC 0 errors, LVS match, 2 of 2 faults caught); the
-channel ends SIGNOFF OPEN (everything that failed stands in signoff/pending). Worst over the
+run by `.ci/run` on a clean clone with an empty HOME at commit b555af4, 2026-12-23: 17 min 7 s
+on 8 cores, with ../shared beside the clone (the lock check passed in both). The drawn core ends
+SIGNOFF PASS (DRC 0 errors, LVS match, 2 of 2 faults caught); the channel ends SIGNOFF OPEN (everything that failed stands in signoff/pending). Worst over the
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and
 ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt. "Extracted" means the readout
 core is its Magic extraction (capacitance only) while the pixels, drivers and column select
