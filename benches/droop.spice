@@ -61,10 +61,18 @@ Cout out_c 0 5p
 .save v(xa.hold) v(pd_a) v(xd.hold) v(xb.hold) v(xe.hold) v(xc.hold)
 .control
 set num_threads=1
-set numdgt=6
 tran 2n $&tstop 0 20n
-let droop = -1
-let depth = -1
+* every measure preset to -1, so one that fails stops the bench instead of leaving a figure
+let ha0 = -1
+let ha1 = -1
+let hd0 = -1
+let hb0 = -1
+let hb1 = -1
+let he0 = -1
+let he1 = -1
+let hc0 = -1
+let hc1 = -1
+let pdmin = -1
 meas tran ha0 find v(xa.hold) at=$&t0 > /dev/null
 meas tran ha1 find v(xa.hold) at=$&t1 > /dev/null
 meas tran hd0 find v(xd.hold) at=$&t0 > /dev/null
@@ -75,6 +83,21 @@ meas tran he1 find v(xe.hold) at=$&t1 > /dev/null
 meas tran hc0 find v(xc.hold) at=$&t0 > /dev/null
 meas tran hc1 find v(xc.hold) at=$&t1 > /dev/null
 meas tran pdmin min v(pd_a) from=$&t0 to=$&t1 > /dev/null
+let hv = vector(10)
+let hv[0] = ha0
+let hv[1] = ha1
+let hv[2] = hd0
+let hv[3] = hb0
+let hv[4] = hb1
+let hv[5] = he0
+let hv[6] = he1
+let hv[7] = hc0
+let hv[8] = hc1
+let hv[9] = pdmin
+if vecmin(hv) <= 0
+  echo "ERROR: droop: a hold or PD measure failed"
+  quit 2
+end
 let da = 1000*abs(ha1 - ha0)
 let db = 1000*abs(hb1 - hb0)
 let de = 1000*abs(he1 - he0)

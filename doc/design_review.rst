@@ -27,7 +27,8 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - The sequencer flushes DRST and CRST (with VRST at VAB for the first 160 ns) on leaving
        reset; every bench runs a priming frame before the sampling frame.
      - rtl testbench check ``r1_drst_before_first_smp_after_reset``, row logic_bench; fails on
-       the fault seq_no_flush (16 failed checks, ``make rtl-check``); typ checks each hold
+       the fault seq_no_flush (16 failed checks, ``make rtl-check`` on a patched copy,
+       2026-12-23); typ checks each hold
        against its photocurrent (row typ_holds).
    * - R2
      - Output vector one bit too wide: CSEL falls to bit 19 and reads select row k-1.
@@ -35,12 +36,13 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - One bit map, written in the RTL and again in the testbench: out[22:0] with 20 ready,
        21 valid, 22 flush.
      - rtl testbench widths and exact words; fails on the fault seq_swap_bits (538 failed
-       checks); typ: every read returns its own row (rows function_typ, function).
+       checks, ``make rtl-check`` on a patched copy, 2026-12-23); typ: every read returns its own row (rows function_typ, function).
    * - R3
      - An over-lit photodiode drains hold through the sample transistor.
      - high
      - Anti-blooming clamp (DRST off level VAB = 1.2 V), sample transistor 0.3/2 um.
-     - droop bench, pixel A: over-lit PD for 100 us, pd_min_v the clamp (0.516 V at ff_hot).
+     - droop bench, pixel A: over-lit PD for 100 us, pd_min_v the clamp (0.516 V at ff_hot;
+       droop, 2026-12-23).
        The planted fault "sample transistor at L = 0.45 um" is not kept: in this kit's
        sg13_hv_nmos it leaks no more at Vgs = 0 than at 2 um (droop 0.003 mV and leak 23.9 fA
        at ff_hot either way; droop and leak benches on a copy, 2026-12-23), so no row fails.
@@ -49,7 +51,7 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - medium
      - Budget 2 pA; minimum-width reset and sample devices.
      - leak bench, one operating point of the hold node's own devices at the 85 C corners
-       (row leak, at most 2 pA; 23.9 fA at ff_hot); droop row.
+       (row leak, at most 2 pA; 23.9 fA at ff_hot, CI run); droop row.
    * - R5
      - INL through 16 pixels counts the followers' mismatch as nonlinearity.
      - high
@@ -120,7 +122,8 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
        ss_hot).
      - medium
      - Kept in the settle bench, as asked. With the 5 uA column sink it is still the worst read
-       (116 ns at ss_hot on the schematic, 2026-12-23).
+       (116 ns at ss_hot on the schematic, settle, 2026-12-23; 65.6 ns there with the extracted
+       core, CI run).
      - settle on the extracted core at every corner and over mismatch.
    * - F3
      - Power left out the column sink's current.
@@ -148,13 +151,14 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - A circuit fault (Miller capacitor at a quarter of its area, in the sheet and the layout)
        and a layout fault in layout/core.tcl.
      - signoff faults: core_cc_quarter (Cc 18 x 18 um in sheet and layout) gives pm 29.4 deg
-       at ff_hot on the extracted core and fails pm and pm_core; core_pair_swapped (the input
+       at ff_hot on the extracted core (pm bench on a patched copy, 2026-12-23) and fails pm
+       and pm_core; core_pair_swapped (the input
        pair's gate contacts swapped in layout/core.tcl) fails lvs of signoff/core.toml.
    * - F8
      - The whole channel with its logic ran at tt only.
      - medium
      - typ runs at every corner.
-     - Row function at every corner (0 wrong reads at all five, typ, 2026-12-23).
+     - Row function at every corner (0 wrong reads at all five, CI run).
    * - F9
      - File heads summarise ports, steps and tests.
      - low
@@ -168,14 +172,15 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - Flushed reset: VRST is pulled to VAB at the start of every reset by a 21st level
        shifter under the sequencer's flush bit, so every soft reset starts from VAB.
      - lag bench at every corner (rows lag and drift, at most 1 mV; with the flush held off
-       it reads 50 mV of lag and 66.8 mV of drift at tt); typ changes the light of rows 0, 3,
+       it reads 50 mV of lag and 66.8 mV of drift at tt, lag bench on a copy, 2026-12-23); typ changes the light of rows 0, 3,
        9 and 14 between the priming and the sampling frame.
    * - F11
      - At ff, 85 C, 3.0 V the over-range read took 145.7 ns (168 ns in one mismatch sample), OUT
        on the buffer's floor.
      - high
      - Column sink at 5 uA: the follower's Vgs is ~0.1 V lower and the read leaves the floor
-       (69 ns at ff_hot_lv on the schematic).
+       (69 ns at ff_hot_lv on the schematic, settle, 2026-12-23; 58.5 ns with the extracted
+       core, CI run).
      - settle at the locked corner ff_hot_lv; 20 mismatch samples there in doc/corners.md.
    * - F12
      - Drivers glitch at power-up when VDD comes before VDDD.

@@ -77,8 +77,8 @@ are schematics; "schematic" means no drawn block takes part.
 
 The planted faults are caught: the sequencer without its reset flush and with two output bits
 swapped (logic_bench), the Miller capacitor drawn at a quarter of its area in sheet and layout
-(pm 29.4 deg at ff_hot; pm and pm_core), and the input pair's gate contacts swapped in the
-layout (LVS of signoff/core.toml). The core is 120.1 x 45.5 um (5461 um2).
+(pm 29.4 deg at ff_hot, pm bench on a patched copy, 2026-12-23; it fails pm and pm_core), and the input pair's gate contacts swapped in the
+layout (LVS of signoff/core.toml). The core is 120.1 x 45.5 um (`make layout`), 5461 um2 by signoff's area figure in the CI run.
 
 Wall time of each bench at its slowest corner in that run, eight runs sharing the cores: typ
 462 s (ff_hot), spread 141 s (ss_cold), settle 122 s (ss_cold), lag 80 s (ss_cold), inl 56 s

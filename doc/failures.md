@@ -106,6 +106,10 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
 - **rppd without EXTBlock.** Magic writes Rz without the EXTBlock layer (signoff help drawn).
   Fix: a MASKHINTS_EXTBLOCK property on Rz.
 
+- **The first clean-clone CI run ended SIGNOFF FAIL**: signoff/pending held a row for the
+  stretch row dr_stretch, under which nothing fails (a stretch row without its bench is only
+  printed). Fix: the row goes; the next run ended SIGNOFF OPEN.
+
 ## Level shifter
 
 - **First sizing flipped with too little margin:** pull-up 0.5/1, pull-down 2/0.45 passed every
