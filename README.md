@@ -40,7 +40,7 @@ VRST).
 ## Results
 
 From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
-run by `.ci/run` on a clean clone with an empty HOME at commit b555af4, 2026-12-23: 17 min 7 s
+run by `.ci/run` on a clean clone with an empty HOME at commit 545e47d, 2026-12-23: 19 min 0 s
 on 8 cores, with ../shared beside the clone (the lock check passed in both). The drawn core ends
 SIGNOFF PASS (DRC 0 errors, LVS match, 2 of 2 faults caught); the channel ends SIGNOFF OPEN (everything that failed stands in signoff/pending). Worst over the
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and
@@ -81,8 +81,8 @@ swapped (logic_bench), the Miller capacitor drawn at a quarter of its area in sh
 layout (LVS of signoff/core.toml). The core is 120.1 x 45.5 um (`make layout`), 5461 um2 by signoff's area figure in the CI run.
 
 Wall time of each bench at its slowest corner in that run, eight runs sharing the cores: typ
-462 s (ff_hot), spread 141 s (ss_cold), settle 122 s (ss_cold), lag 80 s (ss_cold), inl 56 s
-(tt), droop 9 s, lvlsh 6 s, pm 3 s, power 2 s, leak and rtl under 1 s; signoff/core.toml 17 s.
+523 s (ss_cold), spread 153 s (tt), settle 135 s (tt), lag 71 s (tt), inl 62 s (ss_cold), droop
+9 s, lvlsh 6 s, pm 4 s, power 2 s, leak 1 s, rtl under 1 s; signoff/core.toml 24 s of checks.
 
 The crossings that the specification's ranges allow beyond the five corners (ss at -20 C and
 3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI, on
