@@ -42,7 +42,12 @@ mc: netlists build/layout/core.gds
 	signoff sim $(CONFIG) inl settle --corner tt -j $(JOBS) --out build/signoff/mc
 	@cat build/signoff/mc/spec/table.md
 
-model datasheet:
+# The read-chain model at every corner: dr_db, inl_gap_pct and the noise estimate.
+model: netlists build/layout/core.gds
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/signoff/model
+	@cat build/signoff/model/spec/table.md
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending (lavra-scan:$@)" >&2; exit 1
 
 pytest:
@@ -62,3 +67,4 @@ clean:
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk

@@ -1,18 +1,17 @@
-* channel_fixture: what every PWL- or sequencer-driven channel bench shares (an include):
-* supplies and biases, the channel, the 5 pF load and the 16 bench photodiodes.
-* The bench sets .param iph0..iph15 (photocurrents) and drives the logic inputs l_flush, l_drst,
-* l_crst, l_smp, l_rsel0..15 and l_csel at 0 / {vddd}.
-* Power-up: the benches run `tran ... uic` from all nodes at 0 V, supplies and biases ramp up in
-* 20 ns, and the reset flush (0-400 ns) brings PD and hold to their levels. An operating point
-* of the whole channel is ill-posed (bistable level-shifter latches, floating hold nodes) and
-* failed to converge at some corners (doc/failures.md).
+* channel_fixture: the channel with its supplies, biases, 5 pF load and photodiodes
+
+* supplies and biases ramp up from 0 V, because the channel has no well-posed operating point
 Vdd vdd 0 pwl(0 0 20n {vdd})
 Vddd vddd 0 pwl(0 0 20n {vddd})
 Vab vab 0 pwl(0 0 20n {vab})
 Vidle vidle 0 pwl(0 0 20n {vidle})
 Ibias vdd ibias pwl(0 0 20n {ibias})
+
+* channel into 5 pF
 Xch vdd vddd 0 vab ibias vidle l_flush l_drst l_crst l_smp l_rsel0 l_rsel1 l_rsel2 l_rsel3 l_rsel4 l_rsel5 l_rsel6 l_rsel7 l_rsel8 l_rsel9 l_rsel10 l_rsel11 l_rsel12 l_rsel13 l_rsel14 l_rsel15 l_csel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 out channel
 Cload out 0 5p
+
+* bench photodiodes
 Xpd0 pd0 0 photodiode iph={iph0}
 Xpd1 pd1 0 photodiode iph={iph1}
 Xpd2 pd2 0 photodiode iph={iph2}

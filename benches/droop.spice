@@ -1,8 +1,8 @@
-droop: hold-node droop of one pixel over 100 us (row droop, 85 C corners, pixel bench)
+droop: hold-node droop of the pixel over 100 us
 .include benches/conditions.spice
 .include benches/photodiode.spice
 
-* timing: reset flush, integration, one frame, a read of pixel C, then the 100 us hold
+* frame, read of C, 100 us hold
 .param i_droop={1.4*i_bot}
 .param t_off={400n+t_int+440n}
 .param tf={400n+t_int}
@@ -16,7 +16,7 @@ Vdd vdd 0 {vdd}
 Vab vab 0 {vab}
 Ib vdd ibias {ibias}
 
-* pixel A: hold at the top, PD over-lit; DRST, CRST and SMP on until t_off, then all off
+* pixel A: hold at the top, PD over-lit
 Vrst_a vrst_a 0 {vdd}
 Vdrst_a drst_a 0 pwl(0 {vdd} {t_off} {vdd} {t_off+2n} {vab})
 Vcrst_a crst_a 0 pwl(0 {vdd} {t_off} {vdd} {t_off+2n} 0)
@@ -26,8 +26,7 @@ Vrs_off rs_off 0 0
 Xa vdd vrst_a pd_a drst_a crst_a smp_a rs_off col0 0 pixel
 Xpd_a pd_a 0 photodiode iph={i_over}
 
-* the sequencer's frame on the other pixels: flushed resets (VRST at VAB for the first 160 ns of
-* the power-up flush, 80 ns of CRST, 160 ns of DRST), CRST 200 ns, SMP 200 ns, DRST 400 ns
+* sequencer frame for pixels B to E
 Vrst vrst 0 pwl(0 {vab} 160n {vab} 162n {vdd}
 + {tf} {vdd} {tf+2n} {vab} {tf+80n} {vab} {tf+82n} {vdd}
 + {tf+480n} {vdd} {tf+482n} {vab} {tf+640n} {vab} {tf+642n} {vdd})
@@ -37,19 +36,19 @@ Vcrst crst 0 pwl(0 {vdd} 400n {vdd} 402n 0 {tf} 0 {tf+2n} {vdd} {tf+200n} {vdd} 
 Vsmp smp 0 pwl(0 0 {tf+240n} 0 {tf+242n} {vdd} {tf+440n} {vdd} {tf+442n} 0)
 Vrs_rd rs_rd 0 pwl(0 0 {t_rd} 0 {t_rd+2n} {vdd} {t_rd+300n} {vdd} {t_rd+302n} 0)
 
-* pixel D: dark, the corner's dark level
+* pixel D: dark level
 Xd vdd vrst pd_d drst crst smp rs_off col0 0 pixel
 Xpd_d pd_d 0 photodiode iph=0
 
-* pixel B: span bottom, not read; its PD integrates on to the clamp after the frame
+* pixel B: span bottom, PD to the clamp
 Xb vdd vrst pd_b drst crst smp rs_off col0 0 pixel
 Xpd_b pd_b 0 photodiode iph={i_droop}
 
-* pixel E: span bottom, not read; DRST stays on, so its PD sits at the reset level
+* pixel E: span bottom, PD held at reset
 Xe vdd vrst pd_e drst_on crst smp rs_off col0 0 pixel
 Xpd_e pd_e 0 photodiode iph={i_droop}
 
-* pixel C: span bottom, read just before the hold into the core's column sink
+* pixel C: span bottom, read before the hold
 Xc vdd vrst pd_c drst crst smp rs_rd col_c 0 pixel
 Xpd_c pd_c 0 photodiode iph={i_droop}
 Xcore vdd 0 ibias col_c col_c out_c out_c core
@@ -119,7 +118,7 @@ echo "droop_bottom_mv = $&db"
 echo "droop_bottom_pd_reset_mv = $&de"
 echo "droop_bottom_after_read_mv = $&dc"
 echo "pd_min_v = $&pdmin"
-* the bottom pixels must sit at least 0.6 V below this corner's dark level
+* bottom pixels 0.6 V below dark
 if (depth < 0.6) | (depth_e < 0.6) | (depth_c < 0.6)
   echo "ERROR: droop: a bottom pixel is less than 0.6 V below the dark level"
   quit 2

@@ -1,4 +1,4 @@
-* frames: the sequencer's frame signals for the PWL-driven channel benches (an include)
+* frames: the sequencer's frame signals for the PWL-driven channel benches
 Vl_drst l_drst 0 pwl(0 {vddd} 400n {vddd} 401n 0
 + {t_f1+480n} 0 {t_f1+481n} {vddd} {t_f1+880n} {vddd} {t_f1+881n} 0
 + {t_f2+480n} 0 {t_f2+481n} {vddd} {t_f2+880n} {vddd} {t_f2+881n} 0)

@@ -1,21 +1,4 @@
-inl: best-fit INL from the hold node to OUT over the 0.6 V span below the pixel's own dark level (rows inl, inl_mc, inl_stretch)
-* How (design review R5: one pixel path, so pixel-to-pixel offsets are not counted in the INL):
-* 1. The whole channel, driven by PWL at {vddd}: reset flush, priming frame, t_int, sampling frame;
-*    pixel 0 dark, pixel 1 over-lit. Pixel 0's hold after the sampling frame is its dark level at
-*    this corner (the span's top); dark minus pixel 1's hold is hold_span_v, the span the pixel can
-*    give at this corner.
-* 2. Then row 0 and the column select stay on, and pixel 0's hold is forced through a bench switch
-*    by a source that tracked hold until the end of the sampling frame, holds that dark level
-*    400 ns (the read settles), then steps down in 25 levels of 25 mV, 200 ns each (a quasi-static sweep: a step settles to far
-*    below 0.1 mV in 200 ns). OUT is taken at the end of each step.
-*    (A .dc sweep of the whole channel was tried first: it took minutes a corner and stopped short
-*    of 25 points in mismatch samples; see doc/failures.md.)
-* 3. post (lavra.post inl): least-squares line of OUT against hold; INL = largest residual over the
-*    fitted span. No inl_pct is printed when hold_span_v < 0.6 V: the span the row is judged over
-*    must be one the pixel can give at that corner.
-* Prints dark_v, hold_span_v, and from post inl_pct, gain, offset_v (OUT - hold at the dark level:
-* this path's offset, printed apart, gating nothing) and the headroom chain at the span's top and
-* bottom: hold, COL and OUT (architecture: operating point and headroom).
+inl: best-fit INL from the hold node to OUT over the 0.6 V span below dark
 .include benches/conditions.spice
 .include benches/photodiode.spice
 .include spice/column.spice
@@ -23,6 +6,7 @@ inl: best-fit INL from the hold node to OUT over the 0.6 V span below the pixel'
 .param iph0=0 iph1={i_over} iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .include benches/channel_fixture.spice
 .include benches/frames.spice
+* rows 1 to 15 off
 Vl_rsel1 l_rsel1 0 0
 Vl_rsel2 l_rsel2 0 0
 Vl_rsel3 l_rsel3 0 0
@@ -38,9 +22,7 @@ Vl_rsel12 l_rsel12 0 0
 Vl_rsel13 l_rsel13 0 0
 Vl_rsel14 l_rsel14 0 0
 Vl_rsel15 l_rsel15 0 0
-* The forcing path: bench elements on pixel 0's inner hold node (not part of any cell).
-* A buffer copies hold (no load on it) onto Ctrack until t_track, then the switch opens and Ctrack
-* keeps the dark level; Eforce = that level + the staircase; Sforce joins it to hold from t_force.
+* hold of pixel 0 forced, dark level less a staircase
 .param t_track={t_frame_end}
 .param t_force={t_frame_end+40n}
 .param t_step=200n
@@ -80,7 +62,7 @@ Eforce hf 0 vol='v(htrack)+v(stair)'
 Sforce xch.xcol.xpix0.hold hf ctl_force 0 sw_ideal
 Vctl_force ctl_force 0 pwl(0 0 {t_force} 0 {t_force+1n} 1)
 .model sw_ideal sw vt=0.5 vh=0.1 ron=1 roff=1e16
-* row 0 and the column select on for the sweep (the sequencer's read order: RSEL, then CSEL)
+* row 0, then the column select
 Vl_rsel0 l_rsel0 0 pwl(0 0 {t_force} 0 {t_force+1n} {vddd})
 Vl_csel l_csel 0 pwl(0 0 {t_force+100n} 0 {t_force+101n} {vddd})
 .param t_meas={t_frame_end}
@@ -88,8 +70,7 @@ Vl_csel l_csel 0 pwl(0 0 {t_force+100n} 0 {t_force+101n} {vddd})
 .csparam t_sweep={t_sweep}
 .csparam t_step={t_step}
 .csparam t_stop={t_sweep+n_step*t_step+10n}
-* gmin 1e-15: the default 1e-12 S on each junction of the floating hold node is a simulator leak
-* of several pA, larger than the kit's own leakage (see the droop bench).
+* gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15
 .save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(hf) v(xch.col)
 .control

@@ -1,4 +1,4 @@
-lag: image lag one frame after a bright frame, and the dark level's drift over 30 frames (own rows lag, drift)
+lag: image lag after a bright frame, and dark-level drift over 30 frames
 .include benches/conditions.spice
 .include benches/photodiode.spice
 
@@ -9,13 +9,12 @@ lag: image lag one frame after a bright frame, and the dark level's drift over 3
 .csparam n_frame={n_frame}
 .csparam t_stop={t_f1+n_frame*t_per}
 
-* supplies and biases, ramped up from 0 V as at power-up
+* supplies ramped from 0 V
 Vdd vdd 0 pwl(0 0 20n {vdd})
 Vddd vddd 0 pwl(0 0 20n {vddd})
 Vab vab 0 pwl(0 0 20n {vab})
 
-* the sequencer's signals at {vddd}: power-up flush, then a frame every t_per (pulses in series
-* with the flush pwl; the two never overlap)
+* sequencer signals, frame pulses in series with the flush
 Vf_drst l_drst f_drst pwl(0 {vddd} 400n {vddd} 401n 0)
 Vp_drst f_drst 0 pulse(0 {vddd} {t_f1+480n} 1n 1n 399n {t_per})
 Vf_crst l_crst f_crst pwl(0 {vddd} 400n {vddd} 401n 0)
@@ -25,24 +24,24 @@ Vf_flush l_flush f_flush pwl(0 {vddd} 160n {vddd} 161n 0)
 Vp_flush f_flush p_flush pulse(0 {vddd} {t_f1} 1n 1n 79n {t_per})
 Vq_flush p_flush 0 pulse(0 {vddd} {t_f1+480n} 1n 1n 159n {t_per})
 
-* drivers as in the channel: VDD VDDD VSS VLO IN OUT OUTB
+* drivers as in the channel
 Xdrv_vrst vdd vddd 0 vab l_flush vrst_b vrst lvlsh
 Xdrv_drst vdd vddd 0 vab l_drst drst drst_b lvlsh
 Xdrv_crst vdd vddd 0 0 l_crst crst crst_b lvlsh
 Xdrv_smp vdd vddd 0 0 l_smp smp smp_b lvlsh
-* each line's other 13 pixels and its wire, as the lvlsh bench loads a driver
+* line loads, 13 more pixels and wire
 Cl_vrst vrst 0 150f
 Cl_drst drst 0 150f
 Cl_crst crst 0 150f
 Cl_smp smp 0 150f
 
-* pixels, unselected, COL at 0 V as the column sink leaves it between reads
+* pixels unselected, COL at 0 V
 Vrs rs 0 0
 Vcol col 0 0
 * B stays dark
 Xb vdd vrst pd_b drst crst smp rs col 0 pixel
 Xpd_b pd_b 0 photodiode iph=0
-* A and O: lit only in the integration before frame 2 (4 x i_bot, and over-lit), dark after
+* A and O: lit before frame 2 only
 .param t_on={t_f1+881n}
 .param t_off={t_f1+t_per+440n}
 Xa vdd vrst pd_a drst crst smp rs col 0 pixel
@@ -59,7 +58,7 @@ Ilit_o pd_o 0 pwl(0 0 {t_on} 0 {t_on+1n} {i_over} {t_off} {i_over} {t_off+1n} 0)
 set num_threads=1
 tran 2n $&t_stop 0 5n uic
 
-* holds 30 ns after each frame's SMP falls; a failed measure leaves -1 and stops the bench
+* holds 30 ns after each SMP, preset to -1 so a failed measure stops the bench
 let n = $&n_frame
 let hb = vector(n)
 let k = 0

@@ -1,17 +1,17 @@
-leak: leakage of the hold node through the pixel's own devices, one operating point (own row leak, design review R4)
+leak: hold-node leakage through the pixel's own devices
 .include benches/conditions.spice
 
 Vdd vdd 0 {vdd}
 Vab vab 0 {vab}
 Vzero zero 0 0
 
-* top: hold near the dark level, PD at the anti-blooming clamp (over-lit), Msmp at its largest Vds
+* top: hold near dark, PD at the clamp
 Vh_top hold_t 0 {vdd-0.9}
 Vpd_top pd_t 0 0.4
 Xt vdd vdd pd_t vab zero zero zero zero 0 pixel
 Vf_top xt.hold hold_t 0
 
-* bottom: hold 0.6 V lower, PD back at its reset level, the leak runs the other way through Msmp
+* bottom: hold 0.6 V lower, PD at reset
 Vh_bot hold_b 0 {vdd-1.5}
 Vpd_bot pd_b 0 {vdd-0.9}
 Xb vdd vdd pd_b vab zero zero zero zero 0 pixel

@@ -1,15 +1,7 @@
-lvlsh bench: hv level-shifting driver, both edge delays, VLO low level, rest current
-* Measures one lvlsh driver (X1, VLO = VSS) and the DRST driver case (X2, VLO = VAB),
-* both fed from one input made by a dac_bridge at {vddd} (levels follow the corner's VDDD, 1 ns
-* edges), each output loaded with 150 fF (largest driver load: 16 pixel gates + column wire).
-* Supplies ramp up from 0 with IN held low: OUT must come up low (defined start) before the
-* first edge. Delays: 50 % of the input to 50 % of the output's swing (VLO..VDD), every edge
-* of OUT and OUTB. Rest current: VDD + VDDD current of each driver, averaged over 10 ns at rest
-* in both states, worst taken. Row: lvlsh (own row, every corner, delay_ns max 10 ns; design
-* review R6). Prints delay_rise_ns, delay_fall_ns (OUT of X1), delay_ns (worst edge of all),
-* vlo_out_v (OUT low level of X2) and iq_na; prints nothing if a measure or check fails.
+lvlsh: level-shifting driver, edge delays, low level and rest current
 
 .include benches/conditions.spice
+* power-up, input edges, stop
 .param tpu = 20n
 .param trise_in = 60n
 .param tfall_in = 130n
@@ -22,16 +14,18 @@ Vddd1 vddd1 0 pwl(0 0 {tpu} {vddd})
 Vddd2 vddd2 0 pwl(0 0 {tpu} {vddd})
 Vvab  vab   0 pwl(0 0 {tpu} {vab})
 
-* input: logic step -> adc_bridge -> dac_bridge at {vddd}, 1 ns edges, X maps to 0
+* input at the corner's VDDD, 1 ns edges
 Vstim stim 0 pwl(0 0 {trise_in} 0 {trise_in+0.1n} 1 {tfall_in} 1 {tfall_in+0.1n} 0)
 Aadc [stim] [dstim] adc_in
 .model adc_in adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 Adac [dstim] [in] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n input_load=1e-15)
 
+* X1 low at VSS, X2 at VAB as the DRST driver
 *  VDD   VDDD  VSS VLO IN OUT   OUTB
 X1 vdd1  vddd1 0   0   in out1 outb1 lvlsh
 X2 vdd2  vddd2 0   vab in out2 outb2 lvlsh
+* largest driver load
 Cout1  out1  0 150f
 Coutb1 outb1 0 150f
 Cout2  out2  0 150f
@@ -48,8 +42,7 @@ Coutb2 outb2 0 150f
 .control
 set num_threads=1
 run
-* every check must pass positively before anything is printed; a check that cannot
-* be evaluated leaves its flag at 0
+* print only when every check passed; a check that cannot run leaves its flag at 0
 let ok_start = 0
 let ok_delay = 0
 let ok_rest = 0
@@ -58,7 +51,7 @@ let vin50 = vddd/2
 let v50a = vdd/2
 let v50b = (vdd + vab)/2
 
-* defined start: after power-up with IN low, OUT at its low rail and OUTB at VDD
+* defined start, IN low
 meas tran s_out1 find v(out1) at=50n > /dev/null
 meas tran s_outb1 find v(outb1) at=50n > /dev/null
 meas tran s_out2 find v(out2) at=50n > /dev/null
@@ -69,7 +62,7 @@ else
   echo "ERROR: lvlsh did not start in its defined state (IN low -> OUT low)"
 end
 
-* edge delays; each vector is set to -1 first so a failed measure leaves -1, not an old value
+* edge delays, preset to -1 so a failed measure never leaves an old value
 let d1 = -1
 let d2 = -1
 let d3 = -1
@@ -102,8 +95,7 @@ else
   print dall
 end
 
-* OUT low level of the DRST driver (VLO = VAB), at rest after the falling edge; levels of
-* every output at rest; rest current per driver (VDD + VDDD), IN high at rest and IN low at rest
+* rest levels and currents, IN high and low
 let vlo2 = -1
 let ihi1 = -1
 let ilo1 = -1
@@ -124,7 +116,7 @@ meas tran ihi1 avg isum1 from=120n to=130n > /dev/null
 meas tran ilo1 avg isum1 from=190n to=200n > /dev/null
 meas tran ihi2 avg isum2 from=120n to=130n > /dev/null
 meas tran ilo2 avg isum2 from=190n to=200n > /dev/null
-* full swing at rest: high at VDD, low at the driver's own VLO
+* full swing at rest
 if (vlo2 > 0) & (ihi1 > -1) & (ilo1 > -1) & (ihi2 > -1) & (ilo2 > -1)
   if (vhi1 > 0.99*vdd) & (vhi2 > 0.99*vdd) & (vlob1 < 0.01*vdd) & (vlob1 > -1) & (abs(vlob2 - vab) < 0.01*vdd)
     let ok_rest = 1

@@ -1,33 +1,23 @@
-pm: phase margin of the readout core's amplifier into 5 pF at unity gain (row pm, >= 60 deg, every corner; R9)
-* How: the core (xschem/core.sch) with 5 pF on OUT and its loop broken at INN for AC: OUT -> 1 TH -> INN
-* closes the loop at DC, an AC source drives INN through 1 TF, and the loop gain is T = -v(out)/v(inn).
-* INP = COL, and COL sits at the pixel's own levels, made here from pixel instances (xschem/pixel.sch):
-*   xpd: soft reset, VRST = CRST = VDD for 200 ns then CRST low; its hold at the end of that transient
-*        is the dark level (hold starts at 1.0 V, below any span bottom, as after an over-lit frame);
-*   xpr: the read pixel, RSEL at VDD, its hold forced by Vh and its follower driving COL into the
-*        core's column sink; Vh = dark (span top), dark - 0.3 V (middle), dark - 0.6 V (bottom).
-* Prints pm_top_deg, pm_mid_deg, pm_bot_deg, pm_deg (worst), ugf_mhz (at the worst level), a0_db (lowest
-* loop gain at 10 Hz, i.e. open-loop DC gain) and the three COL levels. A level whose unity-gain crossing
-* is not found prints no pm_deg and ends ngspice with exit code 2.
-* IBIAS: 10 uA, a current source from VDD into the core's IBIAS pin.
+pm: phase margin of the readout core into 5 pF at unity gain
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias 10u
 
-* dark-level pixel: soft reset of hold, then CRST low (charge injection included); its follower
-* reads into its own 5 uA sink (I_col), so no node of it floats
+* dark-level pixel: soft reset, then CRST low
+* its follower reads into its own 5 uA sink, so no node of it floats
 Vcrst crst 0 pwl(0 {vdd} 200n {vdd} 202n 0)
 xpd vdd vdd pdd vdd crst 0 vdd cold 0 pixel
 Icold cold 0 5u
+* hold starts below any span bottom, as after an over-lit frame
 .ic v(xpd.hold)=1.0
-* a DC path for the op and AC points that follow (without it their op fails and falls back on a
-* transient op); it leaks 23 pA, 0.03 mV over the 300 ns reset
+* Rhl gives the later op a DC path, without which it falls back on a transient op (23 pA, 0.03 mV)
 Rhl xpd.hold 0 100G
 
-* read pixel: hold forced from the top level, follower into COL (the core's column sink)
+* read pixel, hold forced, follower into COL
 xpr vdd vdd pdr vdd 0 0 vdd col 0 pixel
 Vh xpr.hold 0 dc 2.0
 
+* core into 5 pF, loop broken at INN
 xcore vdd 0 ibias col col inn out core
 CL out 0 5p
 Lbrk out inn 1T
@@ -47,6 +37,7 @@ set vdark = $&vdark
 set pm_worst = 1000
 set ugf_worst = 0
 set a0_worst = 1000
+* span top, middle and bottom
 foreach dv 0 0.3 0.6
   set lv = top
   if $dv > 0.1
@@ -69,7 +60,7 @@ foreach dv 0 0.3 0.6
     echo "ERROR: pm: loop gain at 10 Hz has phase $&ph0 deg, not ~0: loop sign wrong"
     quit 2
   end
-* first falling unity crossing, interpolated in log f (no .meas: nothing stale, nothing extra printed)
+* first falling unity crossing in log f, without .meas so nothing stale or extra prints
   let n = length(tl_db)
   let k = 1
   let iu = -1

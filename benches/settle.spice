@@ -1,15 +1,4 @@
-settle: read settling from the column-select edge to within 2 mV of final, into 5 pF (rows settle, settle_mc)
-* How (design review R7): the whole channel, driven by PWL at {vddd}; hold preset by the frames
-* (reset flush, priming frame, t_int, sampling frame) with pixel 0 dark, pixel 1 over-lit (clamped,
-* the largest step), pixels 2 and 3 in the span (i_bot/2, i_bot). Reads, each RSEL up, CSEL up
-* 100 ns later and held 400 ns so that the final value is defined, then CSEL down, RSEL down 20 ns
-* later: 0 (first read after the frame), 1 (dark -> saturated), 0 (saturated -> dark), 2 and 3
-* (in-span steps), then 100 us with no read (BUS floats, COL falls to VSS), then 2 again.
-* post (lavra.post settle): for each CSEL rising edge, the time until OUT stays within 2 mV of
-* its value at the end of that CSEL window. settle_ns is the worst read; each read prints apart.
-* Also prints hold_span_v (dark minus over-lit hold) at this corner.
-* Time step: at most 20 ns (the 100 us idle stays short to run); a copy run at most 2 ns gave
-* settle_ns 114.42 against 114.71 at ss_hot and 60.21 against 60.08 at tt (signoff sim, 2026-12-22).
+settle: read settling to within 2 mV of final, into 5 pF
 .include benches/conditions.spice
 .include benches/photodiode.spice
 .include spice/column.spice
@@ -17,6 +6,7 @@ settle: read settling from the column-select edge to within 2 mV of final, into 
 .param iph0=0 iph1={i_over} iph2={i_bot/2} iph3={i_bot} iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .include benches/channel_fixture.spice
 .include benches/frames.spice
+* six reads, the last after 100 us idle
 .param t_r1={t_frame_end+100n}
 .param t_r2={t_r1+600n}
 .param t_r3={t_r2+600n}
@@ -33,6 +23,7 @@ Vl_rsel2 l_rsel2 0 pwl(0 0
 + {t_r6} 0 {t_r6+1n} {vddd} {t_r6+400n+120n} {vddd} {t_r6+400n+121n} 0)
 Vl_rsel3 l_rsel3 0 pwl(0 0
 + {t_r5} 0 {t_r5+1n} {vddd} {t_r5+400n+120n} {vddd} {t_r5+400n+121n} 0)
+* rows 4 to 15 off
 Vl_rsel4 l_rsel4 0 0
 Vl_rsel5 l_rsel5 0 0
 Vl_rsel6 l_rsel6 0 0
@@ -45,6 +36,7 @@ Vl_rsel12 l_rsel12 0 0
 Vl_rsel13 l_rsel13 0 0
 Vl_rsel14 l_rsel14 0 0
 Vl_rsel15 l_rsel15 0 0
+* column select, 400 ns a read
 Vl_csel l_csel 0 pwl(0 0
 + {t_r1+100n} 0 {t_r1+101n} {vddd} {t_r1+100n+400n} {vddd} {t_r1+101n+400n} 0
 + {t_r2+100n} 0 {t_r2+101n} {vddd} {t_r2+100n+400n} {vddd} {t_r2+101n+400n} 0
@@ -54,11 +46,12 @@ Vl_csel l_csel 0 pwl(0 0
 + {t_r6+100n} 0 {t_r6+101n} {vddd} {t_r6+100n+400n} {vddd} {t_r6+101n+400n} 0)
 .csparam t_meas={t_frame_end}
 .csparam t_stop={t_r6+600n}
-* gmin 1e-15: see the droop bench (the default is a simulator leak on the floating hold nodes)
+* gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15
 .save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(l_csel)
 .control
 set num_threads=1
+* step ceiling 20 ns so the 100 us idle runs fast; 2 ns moved settle_ns by under 0.3 ns
 tran 1n $&t_stop 0 20n uic
 meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas > /dev/null
 meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas > /dev/null

@@ -1,10 +1,4 @@
-spread: spread (max - min) of ten consecutive reads of one pixel (row read_spread, every corner)
-* How (design review R8): the whole channel, driven by PWL at {vddd} with the sequencer's read
-* timing (RSEL up, CSEL 100 ns later for 200 ns, RSEL down 20 ns after CSEL, a read every 360 ns).
-* Frames as in the other benches; pixel 1 over-lit, pixel 2 mid-span (i_bot/2). One read of the
-* over-lit pixel 1, then ten reads of pixel 2. post (lavra.post spread) takes OUT at the host's
-* sample instant, CSEL + 199 ns (just before CSEL falls), for each of the ten reads of pixel 2,
-* and prints spread_mv = max - min, with the first-read step residue and the read-to-read drift.
+spread: spread of ten consecutive reads of one pixel
 .include benches/conditions.spice
 .include benches/photodiode.spice
 .include spice/column.spice
@@ -12,6 +6,7 @@ spread: spread (max - min) of ten consecutive reads of one pixel (row read_sprea
 .param iph0=0 iph1={i_over} iph2={i_bot/2} iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .include benches/channel_fixture.spice
 .include benches/frames.spice
+* a read every 360 ns, pixel 1 once, then pixel 2 ten times
 .param t_s0={t_frame_end+100n}
 .param t_s1={t_s0+360n}
 .param t_s2={t_s1+360n}
@@ -37,6 +32,7 @@ Vl_rsel2 l_rsel2 0 pwl(0 0
 + {t_s8} 0 {t_s8+1n} {vddd} {t_s8+200n+120n} {vddd} {t_s8+200n+121n} 0
 + {t_s9} 0 {t_s9+1n} {vddd} {t_s9+200n+120n} {vddd} {t_s9+200n+121n} 0
 + {t_s10} 0 {t_s10+1n} {vddd} {t_s10+200n+120n} {vddd} {t_s10+200n+121n} 0)
+* other rows off
 Vl_rsel3 l_rsel3 0 0
 Vl_rsel4 l_rsel4 0 0
 Vl_rsel5 l_rsel5 0 0
@@ -50,6 +46,7 @@ Vl_rsel12 l_rsel12 0 0
 Vl_rsel13 l_rsel13 0 0
 Vl_rsel14 l_rsel14 0 0
 Vl_rsel15 l_rsel15 0 0
+* column select, 200 ns a read
 Vl_csel l_csel 0 pwl(0 0
 + {t_s0+100n} 0 {t_s0+101n} {vddd} {t_s0+100n+200n} {vddd} {t_s0+101n+200n} 0
 + {t_s1+100n} 0 {t_s1+101n} {vddd} {t_s1+100n+200n} {vddd} {t_s1+101n+200n} 0
@@ -63,7 +60,7 @@ Vl_csel l_csel 0 pwl(0 0
 + {t_s9+100n} 0 {t_s9+101n} {vddd} {t_s9+100n+200n} {vddd} {t_s9+101n+200n} 0
 + {t_s10+100n} 0 {t_s10+101n} {vddd} {t_s10+100n+200n} {vddd} {t_s10+101n+200n} 0)
 .csparam t_stop={t_s10+400n}
-* gmin 1e-15: see the droop bench (the default is a simulator leak on the floating hold nodes)
+* gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15
 .save v(out) v(l_csel) v(xch.xcol.xpix2.hold)
 .control

@@ -1,8 +1,4 @@
-"""Measures of the lavra-scan benches: best-fit INL, settling time, read spread.
-
-Each function is exact on its inputs, checks them, and raises ValueError on anything it cannot
-measure, so that a bench prints no figure rather than a wrong one.
-"""
+"""Measures of the benches, each raising ValueError on what it cannot measure."""
 import numpy as np
 
 
@@ -58,6 +54,18 @@ def settling_time(t, v, t_edge, band, final=None):
     return float(t_cross - t_edge)
 
 
+def rising_edges(t, v, level):
+    """Times at which v crosses level upwards, linearly interpolated between samples."""
+    t, v = _trace(t, v, level, "rising_edges")
+    return _upward_crossings(t, v, level)
+
+
+def falling_edges(t, v, level):
+    """Times at which v crosses level downwards, linearly interpolated between samples."""
+    t, v = _trace(t, v, level, "falling_edges")
+    return _upward_crossings(t, -v, -level)
+
+
 def value_at(t, v, t_at):
     """v at time t_at, linearly interpolated; raises if t_at lies outside t."""
     t, v = _pair(t, v, least=2)
@@ -72,6 +80,23 @@ def spread(values):
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise ValueError("spread: needs two or more finite reads")
     return float(values.max() - values.min())
+
+
+def _upward_crossings(t, v, level):
+    # a crossing ends at the first sample above level after one at or below it
+    above = v > level
+    idx = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    return [float(t[i - 1] + (t[i] - t[i - 1]) * (level - v[i - 1]) / (v[i] - v[i - 1]))
+            for i in idx]
+
+
+def _trace(t, v, level, name):
+    t, v = _pair(t, v, least=2)
+    if not np.isfinite(level):
+        raise ValueError(f"{name}: the level is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{name}: time is not monotonic")
+    return t, v
 
 
 def _pair(x, y, least):

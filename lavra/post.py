@@ -1,8 +1,4 @@
-"""Post scripts of the lavra-scan benches: `python3 -m lavra.post BENCH`.
-
-Each reads only what its deck wrote in the run folder ($SIGNOFF_DIR) and prints its figures as
-`name = number`. On anything it cannot read or measure it prints no figure and exits non-zero.
-"""
+"""Post scripts of the benches: `python3 -m lavra.post BENCH` in the run folder ($SIGNOFF_DIR)."""
 import os
 import sys
 from pathlib import Path
@@ -30,14 +26,12 @@ def _number(path):
 
 
 def inl(run):
-    """INL of one pixel path: OUT against the forced hold, over the 0.6 V span below dark.
-
-    The deck steps hold down from its dark level every t_step from t_sweep; each point is taken
-    5 ns before the end of its step."""
+    """INL of one pixel path, OUT against the forced hold."""
     span = _number(run / "hold_span.txt")
     t_sweep, t_step = (float(x) for x in (run / "inl_steps.txt").read_text().split())
     tr = read_traces(run / "inl.raw", ["v(out)", "v(hf)", "v(xch.col)"])
     t = tr["axis"]
+    # 5 ns before the end of each level
     at = [t_sweep + (k + 1) * t_step - 5e-9 for k in range(25)]
     hold = np.array([measure.value_at(t, tr["v(hf)"], x) for x in at])
     out = np.array([measure.value_at(t, tr["v(out)"], x) for x in at])
@@ -61,24 +55,12 @@ def inl(run):
 BAND_V = 2e-3  # the specification's settling band
 
 
-def _rising_edges(t, v, level):
-    """Times at which v crosses level upwards (linear interpolation)."""
-    above = v > level
-    idx = [i for i in range(1, len(v)) if above[i] and not above[i - 1]]
-    return [t[i - 1] + (t[i] - t[i - 1]) * (level - v[i - 1]) / (v[i] - v[i - 1]) for i in idx]
-
-
-def _falling_edges(t, v, level):
-    return _rising_edges(t, -v, -level)
-
-
 def settle(run):
-    """Settling of each read: from the CSEL rising edge until OUT stays within 2 mV of its value
-    at the end of that CSEL window (the bench holds CSEL long enough to define it)."""
+    """Settling of each read, from CSEL rising to 2 mV of OUT's value at CSEL's end."""
     tr = read_traces(run / "settle.raw", ["v(out)", "v(l_csel)"])
     t, out, csel = tr["axis"], tr["v(out)"], tr["v(l_csel)"]
     level = 0.5 * csel.max()
-    rises, falls = _rising_edges(t, csel, level), _falling_edges(t, csel, level)
+    rises, falls = measure.rising_edges(t, csel, level), measure.falling_edges(t, csel, level)
     if len(rises) != 6 or len(falls) != 6:
         raise ValueError(f"settle: expected 6 reads, found {len(rises)} CSEL rises and {len(falls)} falls")
     worst = 0.0
@@ -96,7 +78,7 @@ def spread(run):
     """Ten reads of one pixel, each taken at the host's sample instant (CSEL + 199 ns)."""
     tr = read_traces(run / "spread.raw", ["v(out)", "v(l_csel)"])
     t, out, csel = tr["axis"], tr["v(out)"], tr["v(l_csel)"]
-    rises = _rising_edges(t, csel, 0.5 * csel.max())
+    rises = measure.rising_edges(t, csel, 0.5 * csel.max())
     if len(rises) != 11:
         raise ValueError(f"spread: expected 11 reads, found {len(rises)}")
     reads = [measure.value_at(t, out, r + 199e-9) for r in rises[1:]]
@@ -130,7 +112,7 @@ def typ(run):
     dark_row = in_span[0]
     span = hold[dark_row] - hold[host.OVERLIT_ROW]
     # reads: OUT 30 ns after each valid rise (valid is high CSEL+160..CSEL+200 ns)
-    rises = _rising_edges(t, tr["v(valid)"], 0.5 * tr["v(valid)"].max())
+    rises = measure.rising_edges(t, tr["v(valid)"], 0.5 * tr["v(valid)"].max())
     if len(rises) != len(host.READS):
         raise ValueError(f"typ: {len(rises)} valid pulses for {len(host.READS)} reads asked")
     reads = [measure.value_at(t, tr["v(out)"], x + 30e-9) for x in rises]

@@ -1,9 +1,4 @@
-"""Reading ngspice raw files through spicelib's raw reader.
-
-Every function raises RawError on anything it cannot read: a missing file, a header spicelib
-rejects, a trace that is not there, a trace with no points or with a value that is not finite.
-No caller ever gets a partial or default value back.
-"""
+"""Reading ngspice raw files through spicelib, raising RawError on anything it cannot read."""
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +12,9 @@ class RawError(RuntimeError):
 def read_traces(path, names, dialect="ngspice"):
     """Return {name: real numpy array} for each trace in names, and the axis under the key 'axis'.
 
-    Names are matched without regard to case (ngspice writes them in lower case).
+    Names are matched without regard to case (ngspice writes them in lower case). A missing
+    file, a header spicelib rejects, a missing trace, or one that is empty or not finite raises
+    RawError, so no caller gets a partial or default value.
     """
     path = Path(path)
     if not path.is_file():

@@ -1,4 +1,4 @@
-# Readout core layout: Magic draws it from layout/core.tcl, signoff extracts it and runs DRC and LVS.
+# Readout core layout: drawn by Magic, extracted and checked by signoff
 
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CONFIG := signoff/core.toml

@@ -1,9 +1,4 @@
-# lavra-scan RTL: the sequencer, its Icarus testbench and its lint. Included by the top
-# Makefile; paths are relative to the project's root.
-#   make rtl        build/rtl/sequencer.vvp, the compiled sequencer that d_cosim runs
-#   make rtl-lint   verilator --lint-only -Wall and iverilog -g2012 -Wall, both clean
-#   make rtl-check  runs rtl/tb/sequencer_tb.sv and prints `failures = N` (N failed checks);
-#                   exits non-zero only when the testbench does not compile or run to its end
+# lavra-scan RTL: the sequencer for d_cosim, its lint and its Icarus testbench
 
 IVERILOG  ?= iverilog
 VVP       ?= vvp
@@ -22,6 +17,7 @@ $(RTL_BUILD)/sequencer.vvp: $(RTL_SRC)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s sequencer -o $@ $(RTL_SRC)
 
+# Verilator and Icarus lint, both silent
 rtl-lint:
 	@mkdir -p $(RTL_BUILD)
 	$(VERILATOR) --lint-only -Wall $(RTL_SRC)
@@ -29,8 +25,8 @@ rtl-lint:
 	  > $(RTL_BUILD)/lint.log 2>&1; rc=$$?; cat $(RTL_BUILD)/lint.log; \
 	  test $$rc -eq 0 && test ! -s $(RTL_BUILD)/lint.log
 
-# The testbench is compiled on every call (it is short), in a folder of its own so that
-# runs at the same time do not share files; the last run's log is kept as build/rtl/rtl-check.log.
+# Compiled on every call in a folder of its own, so that parallel runs share no files. Exits
+# non-zero only when the testbench does not compile or run to its end; failures = N is its figure.
 rtl-check:
 	@mkdir -p $(RTL_BUILD)
 	@d=$$(mktemp -d $(RTL_BUILD)/check.XXXXXX) || exit 1; \

@@ -1,7 +1,7 @@
 * channel: the whole lavra-scan readout channel (hand-written top level)
 .subckt channel VDD VDDD VSS VAB IBIAS VIDLE L_FLUSH L_DRST L_CRST L_SMP L_RSEL0 L_RSEL1 L_RSEL2 L_RSEL3 L_RSEL4 L_RSEL5 L_RSEL6 L_RSEL7 L_RSEL8 L_RSEL9 L_RSEL10 L_RSEL11 L_RSEL12 L_RSEL13 L_RSEL14 L_RSEL15 L_CSEL PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 OUT
-* drivers: VDD VDDD VSS VLO IN OUT OUTB
-* reset drain: VDD, pulled to VAB while L_FLUSH is high (flushed reset, no image lag)
+* level shifters
+* VRST from OUTB: VDD, pulled to VAB while L_FLUSH is high (flushed reset)
 Xdrv_vrst VDD VDDD VSS VAB L_FLUSH vrst_b vrst lvlsh
 Xdrv_drst VDD VDDD VSS VAB L_DRST drst drst_b lvlsh
 Xdrv_crst VDD VDDD VSS VSS L_CRST crst crst_b lvlsh
@@ -25,7 +25,7 @@ Xdrv_rsel14 VDD VDDD VSS VSS L_RSEL14 rsel14 rsel14_b lvlsh
 Xdrv_rsel15 VDD VDDD VSS VSS L_RSEL15 rsel15 rsel15_b lvlsh
 * the column
 Xcol VDD vrst VSS drst crst smp rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 col column
-* column select of this column, and the 15 idle ones of the other columns on BUS
+* column select and 15 idle ones on BUS
 Xsel VDD VSS csel csel_b col bus colsel
 Xidle1 VDD VSS VSS VDD VIDLE bus colsel
 Xidle2 VDD VSS VSS VDD VIDLE bus colsel
@@ -42,9 +42,8 @@ Xidle12 VDD VSS VSS VDD VIDLE bus colsel
 Xidle13 VDD VSS VSS VDD VIDLE bus colsel
 Xidle14 VDD VSS VSS VDD VIDLE bus colsel
 Xidle15 VDD VSS VSS VDD VIDLE bus colsel
-* Bus wire load: 16 column pitches of ~20 um, about 320 um of Metal2. Ideal, at this SPICE level
-* only; it goes when the column select row is drawn.
+* bus wire, 16 columns at 20 um of Metal2; ideal, it goes when the column select row is drawn
 Cbus bus VSS 50f
-* the core: column source on col, buffer from bus, unity gain (INN = OUT)
+* core: column sink on col, unity-gain buffer from bus
 Xcore VDD VSS IBIAS col bus OUT OUT core
 .ends channel

@@ -1,14 +1,6 @@
-* column: one lavra-scan column of 16 pixels (hand-written level above the pixel cell).
-* Ports, in order:
-*   VDD   3.0-3.6 V supply (follower drains)
-*   VRST  reset level of PD and hold (VDD: soft reset)
-*   VSS   ground, pixel bodies
-*   DRST CRST SMP   global gates: diode reset (off level VAB), hold reset, sample
-*   RSEL0..RSEL15   row selects, one a pixel
-*   PD0..PD15       photodiode nodes (the bench's photodiode models sit outside the column)
-*   COL   the column line, read by the column source and the column select
-* Each pixel is its own instance (never m=16): each draws its own mismatch.
+* column: 16 pixels on one column line (hand-written level above the pixel)
 .subckt column VDD VRST VSS DRST CRST SMP RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RSEL8 RSEL9 RSEL10 RSEL11 RSEL12 RSEL13 RSEL14 RSEL15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 COL
+* one instance a pixel, never m=16, so each draws its own mismatch
 Xpix0 VDD VRST PD0 DRST CRST SMP RSEL0 COL VSS pixel
 Xpix1 VDD VRST PD1 DRST CRST SMP RSEL1 COL VSS pixel
 Xpix2 VDD VRST PD2 DRST CRST SMP RSEL2 COL VSS pixel
@@ -25,8 +17,6 @@ Xpix12 VDD VRST PD12 DRST CRST SMP RSEL12 COL VSS pixel
 Xpix13 VDD VRST PD13 DRST CRST SMP RSEL13 COL VSS pixel
 Xpix14 VDD VRST PD14 DRST CRST SMP RSEL14 COL VSS pixel
 Xpix15 VDD VRST PD15 DRST CRST SMP RSEL15 COL VSS pixel
-* Column wire load: 16 rows at a 20 um pitch, about 320 um of Metal2 at ~0.15 fF/um with its
-* fringe to the neighbours. An ideal element of the SPICE level, not of a cell: it goes when the
-* pixel is drawn and extracted.
+* column wire, 16 rows at 20 um, Metal2 at ~0.15 fF/um; ideal, it goes when the pixel is drawn
 Cwire COL VSS 50f
 .ends column

@@ -81,6 +81,83 @@ def test_spread_and_value_at():
         measure.spread([1.0])
 
 
+def _trapezoid():
+    # 0 V to 1 V from 10 to 20 ns, back to 0 V from 50 to 60 ns; 1 ns samples, so both ramps
+    # are sampled at their corners and linear interpolation is exact on them
+    t = np.arange(0.0, 81.0) * 1e-9
+    v = np.interp(t, [0, 10e-9, 20e-9, 50e-9, 60e-9, 80e-9], [0, 0, 1, 1, 0, 0])
+    return t, v
+
+
+def test_edges_of_known_trapezoid():
+    # 0.23 V lies 0.3 ns past a sample on the rise and 0.7 ns past one on the fall, so neither
+    # the sample before, the sample after nor the mid-point between them passes
+    t, v = _trapezoid()
+    rises = measure.rising_edges(t, v, 0.23)
+    falls = measure.falling_edges(t, v, 0.23)
+    assert rises == pytest.approx([12.3e-9], rel=0, abs=1e-18)
+    assert falls == pytest.approx([57.7e-9], rel=0, abs=1e-18)
+
+
+def test_edges_of_known_square_wave_on_an_uneven_grid():
+    # 50 MHz, 0 to 1.2 V, 0.2 ns edges starting at 10 ns + k 20 ns (rise) and 20 ns + k 20 ns
+    # (fall); the grid holds every corner plus points placed unevenly between them
+    corners_t, corners_v = [0.0], [0.0]
+    for k in range(4):
+        t_up, t_dn = 10e-9 + k * 20e-9, 20e-9 + k * 20e-9
+        corners_t += [t_up, t_up + 0.2e-9, t_dn, t_dn + 0.2e-9]
+        corners_v += [0.0, 1.2, 1.2, 0.0]
+    corners_t.append(90e-9)
+    corners_v.append(0.0)
+    extra = np.random.default_rng(3).uniform(0.0, 90e-9, 400)
+    t = np.unique(np.concatenate([corners_t, extra]))
+    v = np.interp(t, corners_t, corners_v)
+    level = 0.3  # a quarter of the swing: 0.05 ns into each edge
+    rises = measure.rising_edges(t, v, level)
+    falls = measure.falling_edges(t, v, level)
+    assert rises == pytest.approx([10.05e-9 + k * 20e-9 for k in range(4)], rel=0, abs=1e-18)
+    assert falls == pytest.approx([20.15e-9 + k * 20e-9 for k in range(4)], rel=0, abs=1e-18)
+
+
+def test_edge_directions_are_not_swapped():
+    t = np.linspace(0.0, 10e-9, 11)
+    up = t * 1e8  # 0 V to 1 V
+    assert measure.rising_edges(t, up, 0.35) == pytest.approx([3.5e-9], rel=0, abs=1e-18)
+    assert measure.falling_edges(t, up, 0.35) == []
+    down = 1.0 - up
+    assert measure.falling_edges(t, down, 0.35) == pytest.approx([6.5e-9], rel=0, abs=1e-18)
+    assert measure.rising_edges(t, down, 0.35) == []
+
+
+def test_edge_on_a_sample_and_edges_of_a_flat_wave():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.rising_edges(t, np.array([0.0, 0.5, 1.0, 1.0]), 0.5) == [1.0]
+    assert measure.falling_edges(t, np.array([1.0, 0.5, 0.0, 0.0]), 0.5) == [1.0]
+    assert measure.rising_edges(t, np.full(4, 0.7), 0.5) == []
+
+
+@pytest.mark.parametrize("edges", [measure.rising_edges, measure.falling_edges])
+def test_edges_refuse_bad_inputs(edges):
+    t = np.linspace(0.0, 1.0, 5)
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    with pytest.raises(ValueError):
+        edges(t[:4], v, 0.5)                      # unequal lengths
+    with pytest.raises(ValueError):
+        edges(t[::-1], v, 0.5)                    # time runs backwards
+    with pytest.raises(ValueError):
+        edges(np.array([0.0, 0.5, 0.4, 0.75, 1.0]), v, 0.5)
+    with pytest.raises(ValueError):
+        edges(t, np.array([0.0, 1.0, np.nan, 1.0, 0.0]), 0.5)
+    with pytest.raises(ValueError):
+        edges(np.array([0.0, 0.25, np.inf, 0.75, 1.0]), v, 0.5)
+    with pytest.raises(ValueError):
+        edges(t, v, float("nan"))
+    with pytest.raises(ValueError):
+        edges(t[:1], v[:1], 0.5)                  # one point
+    with pytest.raises(ValueError):
+        edges(t.reshape(5, 1), v.reshape(5, 1), 0.5)
+
+
 def _ascii_raw(path, t, v):
     lines = [
         "Title: known",

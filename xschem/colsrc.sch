@@ -16,9 +16,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Mcol: 10/2, one finger of Mb's 10 um: I_col 5 uA. Half of the first cut's
-10 uA lowers the follower's Vgs ~0.1 V, so an over-lit read stays off the
-buffer's floor at ff_hot_lv (settle 146 -> 69 ns). L 2 um as Mb.} 60 -260 0 0 0.2 0.2 {}
+T {Mcol 10/2: 5 uA keeps over-lit reads off the buffer's floor (F11); matches Mb} 60 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=COL}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VSS}

@@ -20,8 +20,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Mb: bias diode, 20/2 (2 x 10 um) at IBIAS 10 uA: Mcol (1 finger) mirrors
-5 uA, Mnp (1 finger) 5 uA; L 2 um for mirror accuracy.} -140 -360 0 0 0.2 0.2 {}
+T {Mb 20/2: 10 uA, one finger for Mcol and one for Mnp; L 2 for accuracy} -140 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 lab=VSS}
@@ -33,9 +32,9 @@ C {lab_pin.sym} 400 -340 0 0 {name=l7 lab=IBIAS}
 C {lab_pin.sym} 400 -310 0 0 {name=l8 lab=INP}
 C {lab_pin.sym} 400 -280 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 600 -340 0 1 {name=l10 lab=OUT}
-T {xamp: amp, NBIAS = IBIAS (Mb's gate and drain).} 640 -400 0 0 0.2 0.2 {}
+T {xamp: NBIAS on Mb's gate and drain} 640 -400 0 0 0.2 0.2 {}
 C {colsrc.sym} 500 100 0 0 {name=xcolsrc}
 C {lab_pin.sym} 420 70 0 0 {name=l11 lab=IBIAS}
 C {lab_pin.sym} 580 70 0 1 {name=l12 lab=COL}
 C {lab_pin.sym} 500 180 0 1 {name=l13 lab=VSS}
-T {xcolsrc: colsrc, NBIAS = IBIAS.} 640 40 0 0 0.2 0.2 {}
+T {xcolsrc: NBIAS on Mb's gate and drain} 640 40 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pixel: n-channel sample-and-hold pixel, all sg13_hv_nmos, select on the follower's drain} -400 -700 0 0 0.3 0.3 {}
+T {pixel: n-channel sample-and-hold pixel, select on the follower's drain} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VRST}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=PD}
@@ -22,9 +22,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Mrst_pd (M1), diode reset: W/L 0.6/0.6. Off level VAB on its gate clamps an
-over-lit PD near VAB - Vth (anti-blooming, no forward bias); L above minimum
-keeps its subthreshold leak far below the span-bottom photocurrent.} 60 -360 0 0 0.2 0.2 {}
+T {Mrst_pd (M1) 0.6/0.6: long L, leak far below i_bot; off at VAB, the PD clamp} 60 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VRST}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=DRST}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=PD}
@@ -37,8 +35,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Mrst_h (M2), hold reset: minimum W, L 0.5: least junction on hold (leakage,
-droop). Flushes 250 fF to VAB in 80 ns, then soft-resets it from there.} 60 -160 0 0 0.2 0.2 {}
+T {Mrst_h (M2) 0.3/0.5: least junction on hold; flushes 250 fF in 80 ns} 60 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=VRST}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=CRST}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=hold}
@@ -51,8 +48,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Msmp (M4), sample pass: minimum W, L 2 um: off-state leak of hold into an
-over-lit PD <= 1 pA at ff_hot (design review R4); 200 ns SMP still equalises.} 60 40 0 0 0.2 0.2 {}
+T {Msmp (M4) 0.3/2: off leak into an over-lit PD <= 1 pA at ff_hot (R4)} 60 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 1 {name=l9 lab=PD}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=SMP}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=hold}
@@ -63,8 +59,7 @@ w=12.9e-6
 l=12.9e-6
 m=1
 spiceprefix=X}
-T {Csh (C1), hold capacitor: cap_cmim 12.9 x 12.9 um, about 250 fF: kT/C_h at
-85 C, cap bcs is 148 uV rms (DR ceiling 72 dB); MIM collects no photocarriers.} 60 240 0 0 0.2 0.2 {}
+T {Csh (C1) 12.9 x 12.9 um, ~250 fF: kT/C 148 uV rms at 85 C, cap bcs} 60 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 270 0 1 {name=l13 lab=hold}
 C {lab_pin.sym} 0 330 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=Msf
@@ -75,10 +70,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Msf (M5), source follower: 2/1 at 5 uA, source on COL. L 1 um halves DIBL,
-so gain varies less over the span (INL). Unselected, its source stays on the
-driven COL: a floating source relaxed by 0.4 V in 100 us and moved hold
-1.7 mV through Cgs (F1); on COL the droop is under 0.01 mV.} 660 -360 0 0 0.2 0.2 {}
+T {Msf (M5) 2/1: L 1 halves DIBL, so the gain varies less over the span} 660 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -330 0 1 {name=l15 lab=sfd}
 C {lab_pin.sym} 580 -300 0 0 {name=l16 lab=hold}
 C {lab_pin.sym} 620 -270 0 1 {name=l17 lab=COL}
@@ -91,8 +83,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Msel (M9), row select on the drain side: 2/0.45, gate at VDD. Its drop
-comes off the follower's Vds headroom, not off COL.} 660 -160 0 0 0.2 0.2 {}
+T {Msel (M9) 2/0.45: on the drain, its drop costs Vds headroom, not COL} 660 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 -100 0 0 {name=l20 lab=RSEL}
 C {lab_pin.sym} 620 -70 0 1 {name=l21 lab=sfd}

@@ -5,8 +5,7 @@
 
 module sequencer_tb;
 
-  // Bit maps are copied from the architecture (bit maps) rather than taken from the RTL, so a swapped or
-  // shifted bit fails (R2).
+  // Bit maps are written from the architecture, not taken from the RTL, so a swapped bit fails (R2).
   localparam int IN_W    = 8;
   localparam int OUT_W   = 23;
   localparam int I_CLK   = 0;
@@ -142,7 +141,7 @@ module sequencer_tb;
   int   vab_pulses[4] = '{0, 0, 0, 0};  // flush pulses seen, by phase
 
   task automatic on_reset();
-    exp_q.delete();             // rst_n discards accepted requests (documented)
+    exp_q.delete();             // rst_n discards accepted requests
     drst_since_reset = 1'b0;
     flush_seen = 1'b0;
     in_window = 1'b0;
@@ -168,7 +167,7 @@ module sequencer_tb;
       if (armed) check(o === '0, "outputs_low_under_rst_n");
     end else if (armed) begin
       check(!$isunknown(o), "outputs_known");
-      // Flush: DRST and CRST rise together after reset.
+      // Reset flush
       if (o[B_DRST] && o[B_CRST] && !p[B_DRST] && !p[B_CRST]) begin
         t_flush_up = t;
         flush_seen = 1'b1;
@@ -178,7 +177,7 @@ module sequencer_tb;
         check(near(t - t_flush_up, T_FLUSH), "flush_400ns");
         drst_since_reset = 1'b1;
       end
-      // Frame.
+      // Frame
       if (o[B_CRST] && !p[B_CRST] && !o[B_DRST]) begin
         t_crst_up = t;
         in_window = 1'b1;
@@ -211,7 +210,7 @@ module sequencer_tb;
       if (!o[B_DRST] && p[B_DRST] && !p[B_CRST]) begin
         check(near(t - t_drst_up, T_DRST), "frame_drst_400ns");
       end
-      // Read.
+      // Read
       if (o[B_RSEL +: 16] != 16'd0 && p[B_RSEL +: 16] == 16'd0) begin
         t_rsel_up = t;
         cur_row = row_of(o[B_RSEL +: 16]);
@@ -272,7 +271,7 @@ module sequencer_tb;
         vab_pulses[vab_phase]++;
         vab_phase = PH_NONE;
       end
-      // Interlocks, on each output change.
+      // Interlocks
       check(!(o[B_CRST] && o[B_SMP]), "crst_never_with_smp");
       check(!(o[B_SMP] && o[B_DRST]), "smp_never_with_drst");
       check(!((in_window || o[B_CRST] || o[B_SMP]) && o[B_RSEL +: 16] != 16'd0),
@@ -287,7 +286,7 @@ module sequencer_tb;
     end
   end
 
-  // Interlocks and reset, on each clock cycle too (outputs are steady at the falling edge).
+  // Interlocks and reset at each falling edge
   always @(negedge clk) begin
     if (armed) begin
       if (!rst_n) begin
@@ -386,18 +385,18 @@ module sequencer_tb;
   logic [OUT_W-1:0] snap;
 
   initial begin : scenarios
-    // Widths (R2).
+    // Widths (R2)
     check($bits(dut.in_i) == 8, "width_in_8");
     check($bits(dut.out_o) == 23, "width_out_23");
 
-    // Reset at start: an asynchronous assertion, outputs low at once.
+    // Reset at start, outputs low at once
     #1 rst_n = 1'b0;
     armed = 1'b1;
     #1 check(out_v === '0, "outputs_low_at_once_under_rst_n");
     repeat (5) @(negedge clk);
     check(!out_v[B_READY], "ready_low_under_rst_n");
 
-    // R1 and the flush: a frame asked at once after reset waits for the flush.
+    // Frame at once after reset waits for the flush (R1)
     @(negedge clk);
     rst_n = 1'b1;
     mark = ops_seen.size();
@@ -424,7 +423,7 @@ module sequencer_tb;
     check(flush_seen, "r1_flush_after_reset");
     check(ops_seen.size() == mark + 1 && ops_seen[mark] == OP_FRAME, "first_frame_runs");
 
-    // A read of row 5 from idle: output word while valid, and ready stays high.
+    // Read of row 5 from idle
     mark = ops_seen.size();
     fork
       host_read(4'd5);
@@ -439,7 +438,7 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 1 && ops_seen[mark] == 5, "read5_returns_row5");
     check(last_valid_row == 5, "read5_valid_on_row5");
 
-    // A read asked during CRST..SMP waits, then returns its own row with valid.
+    // Read asked during a frame
     mark = ops_seen.size();
     fork
       host_frame();
@@ -456,7 +455,7 @@ module sequencer_tb;
           "read_in_frame_waits_then_row7");
     check(last_valid_row == 7, "read_in_frame_valid_on_row7");
 
-    // A frame asked during a read waits until the read is over.
+    // Frame asked during a read
     mark = ops_seen.size();
     fork
       host_read(4'd3);
@@ -471,11 +470,8 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 2 && ops_seen[mark] == 3 && ops_seen[mark + 1] == OP_FRAME,
           "frame_in_read_runs_after_read");
 
-    // The review's case: frame at 0 ns, row 5 at 60 ns, row 2 at 420 ns (the host holds each
-    // request until it is accepted). The frame runs, row 5 waits in the slot, row 2 is refused
-    // by ready low until row 5 starts, then waits; all three run in turn. The fork starts on
-    // a falling edge T; each host task asserts on the next falling edge after its delay, so
-    // the frame is asked at T + 20 ns (0 ns), row 5 at T + 80 ns, row 2 at T + 440 ns.
+    // The review's case: frame at 0 ns, row 5 at 60 ns, row 2 at 420 ns. A host task asserts
+    // on the falling edge after its delay, so #70 and #430 land 60 and 420 ns after the frame.
     mark = ops_seen.size();
     @(negedge clk);
     fork
@@ -499,7 +495,7 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 3 && ops_seen[mark] == OP_FRAME && ops_seen[mark + 1] == 5 &&
           ops_seen[mark + 2] == 2, "review_case_served_in_turn");
 
-    // A one-cycle rd while ready is low is refused and never served.
+    // One-cycle rd while ready is low
     mark = ops_seen.size();
     fork
       host_frame();
@@ -520,14 +516,14 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 2 && ops_seen[mark] == OP_FRAME && ops_seen[mark + 1] == 4,
           "refused_pulse_not_served");
 
-    // frame and rd together at an accepting edge: the frame goes first, rd is taken later.
+    // frame and rd together
     mark = ops_seen.size();
     @(negedge clk);
     frame = 1'b1;
     rd    = 1'b1;
     addr  = 4'd11;
     @(posedge clk);
-    // The frame started and the slot stayed empty: the rd was not taken at this edge.
+    // frame started, rd not taken at this edge
     #1 check(out_v[B_CRST] && out_v[B_READY] && acc_frame_ev && !acc_rd_ev,
              "frame_first_when_both");
     @(negedge clk);
@@ -544,7 +540,7 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 2 && ops_seen[mark] == OP_FRAME && ops_seen[mark + 1] == 11,
           "frame_then_read_row11");
 
-    // All 16 rows decode to their own row, and only to it.
+    // Every row decodes to itself
     for (k = 0; k < 16; k++) begin
       mark = ops_seen.size();
       host_read(k[3:0]);
@@ -554,8 +550,7 @@ module sequencer_tb;
       check(ops_seen.size() == mark + 1 && ops_seen[mark] == k, $sformatf("decode_row_%0d_order", k));
     end
 
-    // Reset in the middle of SMP with a read waiting: every output low at once, the
-    // flush again, and DRST before the next SMP (R1).
+    // Reset mid-SMP with a read waiting (R1)
     fork
       host_frame();
       begin
@@ -576,7 +571,7 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 1 && ops_seen[mark] == OP_FRAME,
           "only_new_frame_after_second_reset");
 
-    // Reset while idle, then a read at once (waits for the flush, no SMP involved).
+    // Reset while idle, then a read at once
     do_reset();
     mark = ops_seen.size();
     host_read(4'd15);

@@ -1,0 +1,317 @@
+"""Read-chain model of lavra-scan: gain, follower nonlinearity, kT/C and read noise, dynamic range."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lavra import measure
+
+K_BOLTZMANN = 1.380649e-23
+V_SPAN = 0.6            # the specification's hold span
+N_READS = 10            # reads of one pixel in the read_spread row
+T_READ = 360e-9         # one read of the spread bench, RSEL to RSEL
+F_LOW = 1.0             # .noise band; below 1 Hz is beyond any frame
+F_HIGH = 10e9           # the path's noise falls 20 dB a decade above 100 MHz
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+
+
+class NoiseError(ValueError):
+    """A .noise output that cannot be read or integrated."""
+
+
+# charge sharing and kT/C, referred to the hold node
+
+def share_ratio(c_pd, c_hold):
+    """alpha: the share of a PD voltage step that reaches hold when SMP joins the two."""
+    return c_pd / (c_pd + c_hold)
+
+
+def ktc_pd(temp_k, c_pd, c_hold):
+    """PD reset noise on hold: alpha sqrt(kT/C_pd). A soft reset leaves about half of this."""
+    return share_ratio(c_pd, c_hold) * math.sqrt(K_BOLTZMANN * temp_k / c_pd)
+
+
+def ktc_hold(temp_k, c_pd, c_hold):
+    """Hold reset noise after the share: (1 - alpha) sqrt(kT/C_hold)."""
+    return (1 - share_ratio(c_pd, c_hold)) * math.sqrt(K_BOLTZMANN * temp_k / c_hold)
+
+
+def ktc_smp(temp_k, c_pd, c_hold):
+    """Noise that SMP leaves when it opens: the PD-hold charge mode, sqrt(alpha kT/C_hold).
+
+    SMP is on for 200 ns, many time constants, so this mode is in equilibrium when it opens; the
+    three terms then add up to kT/C_hold."""
+    return math.sqrt(share_ratio(c_pd, c_hold) * K_BOLTZMANN * temp_k / c_hold)
+
+
+# transfer: quadratic follower, quadratic amplifier
+
+def quadratic_fit(x, y):
+    """(c0, c1, c2) of y ~ c0 + c1 x + c2 x^2, least squares."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.shape != y.shape or x.size < 5 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("quadratic fit: needs five or more finite points of equal count")
+    c2, c1, c0 = np.polyfit(x, y, 2)
+    return float(c0), float(c1), float(c2)
+
+
+def slope(c, x):
+    return c[1] + 2 * c[2] * x
+
+
+def chain_gain(sf, amp, v_hold):
+    """d OUT / d hold at v_hold: follower slope times amplifier slope."""
+    v_col = sf[0] + sf[1] * v_hold + sf[2] * v_hold ** 2
+    return slope(sf, v_hold) * slope(amp, v_col)
+
+
+def chain_curvature(sf, amp, v_hold):
+    """Half the second derivative of OUT(hold): amp slope x follower curvature + amp curvature x
+    follower slope squared."""
+    v_col = sf[0] + sf[1] * v_hold + sf[2] * v_hold ** 2
+    return slope(amp, v_col) * sf[2] + amp[2] * slope(sf, v_hold) ** 2
+
+
+def quadratic_inl_pct(gain, curvature, v_span):
+    """Best-fit INL of a parabola over a span, in % of span: |c2| S^2/6 over |gain| S."""
+    return 100.0 * abs(curvature) * v_span / (6.0 * abs(gain))
+
+
+# noise
+
+def band_rms(freq, density, f_low, f_high):
+    """rms of a noise density (V/sqrt(Hz)) over [f_low, f_high], trapezoids in frequency."""
+    freq, density = np.asarray(freq, float), np.asarray(density, float)
+    keep = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    if keep.sum() < 2:
+        raise NoiseError(f"fewer than two noise points in {f_low:g}..{f_high:g} Hz")
+    return math.sqrt(np.trapezoid(density[keep] ** 2, freq[keep]))
+
+
+def total_rms(*terms):
+    return math.sqrt(sum(t * t for t in terms))
+
+
+def dynamic_range_db(v_span, noise_rms):
+    return 20.0 * math.log10(v_span / noise_rms)
+
+
+def expected_range(sigma, n):
+    """Mean of max - min of n independent normal reads of rms sigma:
+    sigma * integral of 1 - Phi(x)^n - (1 - Phi(x))^n over x."""
+    x = np.linspace(-10, 10, 20001)
+    phi = 0.5 * (1 + np.vectorize(math.erf)(x / math.sqrt(2)))
+    return sigma * float(np.trapezoid(1 - phi ** n - (1 - phi) ** n, x))
+
+
+# ngspice's .noise output (noise1 plot, ASCII raw)
+
+def read_noise_raw(path):
+    """Spectra of an ASCII raw file of a noise1 plot: (freq, names, densities[point, vector]).
+
+    Names may repeat (OSDI devices give two `flicker` sources), so vectors are kept by index."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise NoiseError(f"{path}: {err}") from None
+    lines = text.split("\n")
+    head = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        head[key.strip()] = value.strip()
+    try:
+        n_vars, n_points = int(head["No. Variables"]), int(head["No. Points"])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (KeyError, ValueError):
+        raise NoiseError(f"{path}: not an ASCII raw file with variables and values") from None
+    if "Noise Spectral Density" not in head.get("Plotname", ""):
+        raise NoiseError(f"{path}: plot is {head.get('Plotname')!r}, not noise spectra")
+    names = []
+    for line in lines[start:start + n_vars]:
+        fields = [f for f in line.split("\t") if f]
+        if len(fields) != 3 or not fields[0].isdigit():
+            raise NoiseError(f"{path}: bad variable line {line!r}")
+        names.append(fields[1])
+    if len(names) != n_vars or names[0] != "frequency":
+        raise NoiseError(f"{path}: {len(names)} variables read of {n_vars}, first {names[:1]}")
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != n_points * (n_vars + 1):
+        raise NoiseError(f"{path}: {len(tokens)} values for {n_points} points of {n_vars} vectors")
+    try:
+        table = np.array(tokens, dtype=float).reshape(n_points, n_vars + 1)
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(n_points)):
+        raise NoiseError(f"{path}: point indices out of order")
+    data = table[:, 1:]
+    if not np.all(np.isfinite(data)):
+        bad = sorted({names[j] for j in np.nonzero(~np.isfinite(data))[1]})
+        raise NoiseError(f"{path}: nan or inf noise in {', '.join(bad[:5])}")
+    if np.any(data < 0):
+        bad = sorted({names[j] for j in np.nonzero(data < 0)[1]})
+        raise NoiseError(f"{path}: negative noise in {', '.join(bad[:5])}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise NoiseError(f"{path}: frequency is not increasing")
+    return data[:, 0], names, data
+
+
+def device_noise(freq, names, data, f_low, f_high):
+    """Output noise of each device over the band, and the total: ({device: rms}, total rms).
+
+    A device is a vector whose name heads its generators' names (onoise_X and onoise_X_*); the
+    devices' powers must add up to onoise_spectrum's, or the output is not trusted."""
+    if "onoise_spectrum" not in names:
+        raise NoiseError("no onoise_spectrum in the noise output")
+    total = band_rms(freq, data[:, names.index("onoise_spectrum")], f_low, f_high)
+    outputs = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
+    devices = {}
+    for j, name in enumerate(names):
+        if name in devices or not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if any(other.startswith(name + "_") for other in outputs):
+            devices[name] = band_rms(freq, data[:, j], f_low, f_high)
+    if not devices:
+        raise NoiseError("no device contributions in the noise output")
+    summed = math.sqrt(sum(v * v for v in devices.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise NoiseError(f"device contributions add up to {summed:.4g} V, total is {total:.4g} V")
+    return {name[len("onoise_"):]: v for name, v in devices.items()}, total
+
+
+# the bench: block runs at the corner, fit, figures
+
+def _environment():
+    need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise SystemExit(f"model: {', '.join(missing)} not set (run it through signoff)")
+    return {k: os.environ[k] for k in need}
+
+
+def _spiceinit(run):
+    """The kit's start-up lines with resolved paths, and the project on ngspice's sourcepath."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = kit / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"setcs sourcepath = ( $sourcepath {kit}/libs.tech/ngspice/models {ROOT} )"]
+    lines += [f"osdi '{osdi / name}'" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append("set num_threads=1")
+    (run / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(run, env, name, params):
+    """Run benches/model/NAME.spice with the corner's header and cells; returns its log."""
+    title, _, body = (DECKS / f"{name}.spice").read_text().partition("\n")
+    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".param {k}={v:.6f}" for k, v in params.items()]
+    (run / f"{name}.sp").write_text("\n".join(lines) + "\n" + body)
+    log = run / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=out,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0 or re.search(r"^Error", text, re.M):
+        raise SystemExit(f"model: ngspice failed on {name} (see {log})")
+    return text
+
+
+def _echoed(text, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"model: {name} printed {len(found)} times")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise SystemExit(f"model: {name} is {value}")
+    return value
+
+
+def _columns(path, count):
+    table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != count + 1 or table.shape[0] < 5:
+        raise SystemExit(f"model: {path} has shape {table.shape}, expected {count + 1} columns")
+    return [table[:, k + 1] for k in range(count)]
+
+
+def main():
+    env = _environment()
+    run = Path(env["SIGNOFF_DIR"])
+    temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
+    _spiceinit(run)
+
+    # span the pixel gives after a real frame
+    frame = run_deck(run, env, "frame", {})
+    v_top = _echoed(frame, "frame_dark_v")
+    span = v_top - _echoed(frame, "frame_over_v")
+    print(f"dark_v = {v_top:.4f}")
+    print(f"span_v = {span:.4f}")
+
+    # block runs
+    params = {"v_top": v_top}
+    run_deck(run, env, "follower", params)
+    run_deck(run, env, "amp", params)
+    caps = run_deck(run, env, "caps", params)
+    path = run_deck(run, env, "path", params)
+    hold_f, col_f = _columns(run / "follower.txt", 2)
+    inp_a, out_a = _columns(run / "amp.txt", 2)
+    hold_p, _, _, out_p = _columns(run / "path.txt", 4)
+    c_hold, c_pd = _echoed(caps, "c_hold"), _echoed(caps, "c_pd")
+
+    # fit
+    sf = quadratic_fit(hold_f, col_f)
+    used = (inp_a >= col_f.min() - 0.05) & (inp_a <= col_f.max() + 0.05)
+    amp = quadratic_fit(inp_a[used], out_a[used])
+    v_mid = v_top - V_SPAN / 2
+    gain = chain_gain(sf, amp, v_mid)
+    inl_model = quadratic_inl_pct(gain, chain_curvature(sf, amp, v_mid), V_SPAN)
+    inl_transistor, _, _ = measure.inl_percent(hold_p, out_p)
+    print(f"sf_gain = {slope(sf, v_mid):.5f}")
+    print(f"amp_gain = {slope(amp, sf[0] + sf[1] * v_mid + sf[2] * v_mid ** 2):.5f}")
+    print(f"gain = {gain:.5f}")
+    print(f"inl_model_pct = {inl_model:.4f}")
+    print(f"inl_transistor_pct = {inl_transistor:.4f}")
+    print(f"inl_gap_pct = {abs(inl_model - inl_transistor):.4f}")
+
+    # noise, referred to hold
+    freq, names, data = read_noise_raw(run / "noise1.raw")
+    devices, out_noise = device_noise(freq, names, data, F_LOW, F_HIGH)
+    ngspice_total = _echoed(path, "onoise_total")
+    if abs(ngspice_total - out_noise) > 0.03 * out_noise:
+        raise SystemExit(f"model: .noise integrates to {out_noise:.4g} V here, {ngspice_total:.4g} V in ngspice")
+    print(f"read chain .noise, {F_LOW:g} Hz to {F_HIGH:g} Hz, each device at OUT:")
+    for device, rms in sorted(devices.items(), key=lambda item: -item[1]):
+        print(f"  {rms * 1e6:9.3f} uV  {100 * (rms / out_noise) ** 2:6.2f} %  {device}")
+    read_hold = out_noise / abs(gain)
+    terms = {"ktc_pd": ktc_pd(temp_k, c_pd, c_hold), "ktc_hold": ktc_hold(temp_k, c_pd, c_hold),
+             "ktc_smp": ktc_smp(temp_k, c_pd, c_hold)}
+    noise = total_rms(read_hold, *terms.values())
+    print(f"c_hold_ff = {c_hold * 1e15:.2f}")
+    print(f"c_pd_ff = {c_pd * 1e15:.2f}")
+    print(f"share_ratio = {share_ratio(c_pd, c_hold):.4f}")
+    for name, value in terms.items():
+        print(f"{name}_uv = {value * 1e6:.2f}")
+    print(f"read_noise_uv = {read_hold * 1e6:.2f}")
+    print(f"noise_uv = {noise * 1e6:.2f}")
+
+    # ten reads of one hold: noise below 1/(ten reads) is common to all of them
+    f_reads = 1.0 / (N_READS * T_READ)
+    _, out_reads = device_noise(freq, names, data, f_reads, F_HIGH)
+    print(f"read_range_mv = {expected_range(out_reads, N_READS) * 1e3:.4f}")
+
+    if span < V_SPAN:
+        print(f"model: span_v = {span:.4f} is below the 0.6 V span; dr_db is not printed",
+              file=sys.stderr)
+        return 1
+    print(f"dr_db = {dynamic_range_db(V_SPAN, noise):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
