@@ -9,7 +9,7 @@ CONFIG     := signoff/lavra-scan.toml
 CELLS      := pixel lvlsh colsel amp colsrc core
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
-# the transistor benches of the specification's rows (typ runs the sequencer and is apart)
+# transistor benches of the rows (typ apart)
 BENCHES    := inl settle spread droop leak lag pm power lvlsh
 JOBS       ?= $(shell nproc)
 
@@ -26,23 +26,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $*: a symbol is missing"; rm -f $@; exit 1; }
 
-# The whole channel at typical, run by the sequencer (d_cosim): reads 5, 2, 5, 5, 5, then the
-# other rows; prints each read and the figures.
+# whole channel at typical, through the sequencer
 typ: netlists rtl build/layout/core.gds
 	signoff sim $(CONFIG) typ --corner tt --out build/signoff/typ
 	@grep -E '^(read|wrong_reads|hold_span_v|hold_errors|gain)' build/signoff/typ/spec/typ/tt/post.log
 
-# Every transistor bench at every corner its rows name (no mismatch samples).
+# every transistor bench at its corners
 corners: netlists rtl build/layout/core.gds
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners
 	@cat build/signoff/corners/spec/table.md
 
-# Mismatch: the rows with samples (inl_mc, settle_mc), 20 samples at typical.
+# mismatch, 20 samples at typical
 mc: netlists build/layout/core.gds
 	signoff sim $(CONFIG) inl settle --corner tt -j $(JOBS) --out build/signoff/mc
 	@cat build/signoff/mc/spec/table.md
 
-# The read-chain model at every corner: dr_db, inl_gap_pct and the noise estimate.
+# read-chain model at every corner
 model: netlists build/layout/core.gds
 	signoff sim $(CONFIG) model -j $(JOBS) --out build/signoff/model
 	@cat build/signoff/model/spec/table.md
@@ -53,8 +52,7 @@ datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off, on both configurations: the drawn core alone (signoff/core.toml), then the
-# channel. Each run's last line is its verdict (only SIGNOFF PASS is signed off).
+# drawn core, then the channel
 signoff: netlists rtl build/layout/core.gds
 	@echo "signoff/pending (items not met or not built yet):"; cat signoff/pending
 	signoff run signoff/core.toml -j $(JOBS)
