@@ -123,3 +123,28 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
   fails a named check.
 - Parallel `rtl-check` runs overwrote one testbench binary: each compiles in its own folder.
 - A relative .vvp path is not found from a bench's run folder: the path uses `$ROOT`.
+
+## Sequencer through the OpenROAD flow
+
+- **Detailed routing took 30 iterations to clear one violation.** flow bench, first run (flow
+  helper copy, 2026-12-23). Cause: a Metal3 pin placed on the right edge sat against the power
+  ring's via stack. Fix: pins go on the top and bottom edges only (PLACE_PINS_ARGS). Routing is
+  then clean after 4 iterations.
+- **The clock tree had no wire load in OpenROAD's timing.** Cause: its SPEF reader does not find
+  the clock buffers whose names carry the clock port's brackets (clkbuf_0_in_i[0]), and it gave
+  84 warnings. The flow's own final report has the same fault. Fix: the bench times the routed
+  netlist and SPEF in standalone OpenSTA, which annotates every net.
+
+## Model
+
+- **ngspice's integrated per-device noise was wrong.** model bench, tt, 2026-12-23: noise2 gave
+  each finger of the core's Mcs 58.8 mV and the rppd Rz 0.31 V, while the total was 166 uV.
+  Cause: ngspice 45's integrated totals of OSDI devices (the PSP MOS and the r3_cmc resistor)
+  carry wrong values, although the generators' own totals are right. Fix: the model integrates
+  the noise1 spectra of every generator itself and checks that the devices add up to
+  onoise_spectrum and to ngspice's onoise_total.
+- **The read path's operating point failed to converge.** model bench, path deck: gmin and
+  source stepping failed and ngspice fell back on a transient operating point, which took 3 s a
+  sweep. Cause: the fifteen unselected pixels' nodes are held only by subthreshold currents.
+  There are no latches in the deck, so the transient operating point is sound. Each block runs in
+  its own deck so that a sweep solves only its own circuit (51 s fell to 20 s a corner).
