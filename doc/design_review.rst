@@ -96,7 +96,11 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - medium
      - The model prints each device's contribution and fails on a negative or nan; kT/C
        weighted by the charge-sharing ratios.
-     - Not built yet: the model (signoff/pending, model).
+     - pytest (tests/test_model.py): an RC alone integrates to kT/C within 1 %, and a negative,
+       nan, garbled or cut-off .noise output fails. model bench, every corner of the CI run of
+       094b272: no negative or nan density, the devices add up to ngspice's total, and rppd
+       makes noise (Rz 30.7 uV at OUT at tt). The three kT/C terms are weighted by alpha =
+       C_pd / (C_pd + C_hold), 0.42-0.47 over the corners.
    * - S1
      - The host cannot tell when a delayed read is on OUT, and a second request may be lost.
      - high
@@ -107,8 +111,9 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - The 0.6 V hold span was checked only at typical.
      - medium
      - The span is printed at every corner; inl prints nothing where the span is short.
-     - settle bench, row span at every corner (0.910 V at ss_cold, 2026-12-23); the model's dr
-       will follow the same rule.
+     - settle bench, row span at every corner (0.910 V at ss_cold, 2026-12-23); the model bench
+       prints no dr_db where its own frame gives a span below 0.6 V (0.910 V at ss_cold in the CI
+       run of 094b272).
    * - F1
      - Droop bench missed the span bottom: 0.69 V below dark at ff_hot gave 2.004 mV, the
        follower's floating source relaxing through its gate-source capacitance.
@@ -162,9 +167,11 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
    * - F9
      - File heads summarise ports, steps and tests.
      - low
-     - The sheets, decks and RTL touched here open with one line; the rest follows with the
-       style pass.
-     - Review of the tree.
+     - Every file opens with one short line, the sequencer with four sentences. Bench methods
+       are in doc/benches.md and the cells' sizing reasons in doc/cells.md. Edge finding moved
+       into lavra/measure.py with known-answer tests.
+     - Review of the tree. The style pass changed no netlist (identical files) and no figure
+       (nine benches at tt and typ, identical logs before and after).
    * - F10
      - The soft reset carried the last frame into the next: 93 mV of lag, and the dark level
        climbing 66 mV over 30 frames.
