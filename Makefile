@@ -36,9 +36,9 @@ corners: netlists rtl build/layout/core.gds
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners
 	@cat build/signoff/corners/spec/table.md
 
-# mismatch, 20 samples at typical
+# mismatch, 20 samples at typical (one command: signoff sim empties its folder)
 mc: netlists build/layout/core.gds
-	signoff sim $(CONFIG) inl settle --corner tt -j $(JOBS) --out build/signoff/mc
+	signoff sim $(CONFIG) inl settle offset --corner tt --samples 20 -j $(JOBS) --out build/signoff/mc
 	@cat build/signoff/mc/spec/table.md
 
 # read-chain model at every corner
@@ -46,15 +46,23 @@ model: netlists build/layout/core.gds
 	signoff sim $(CONFIG) model -j $(JOBS) --out build/signoff/model
 	@cat build/signoff/model/spec/table.md
 
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending (lavra-scan:$@)" >&2; exit 1
+# doc/datasheet.md and doc/plots, from the last signoff run and make mc (each made if missing)
+datasheet: | build/signoff/lavra-scan/report.json build/signoff/mc/spec/values.csv
+	$(PYTHON) -m lavra.datasheet
+
+build/signoff/lavra-scan/report.json:
+	$(MAKE) signoff
+
+build/signoff/mc/spec/values.csv:
+	$(MAKE) mc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # drawn core, then the channel
 signoff: netlists rtl build/layout/core.gds
-	@echo "signoff/pending (items not met or not built yet):"; cat signoff/pending
+	@echo "signoff/pending (items not met or not built yet):"; \
+	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none"; fi
 	signoff run signoff/core.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 

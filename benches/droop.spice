@@ -61,6 +61,7 @@ Cout out_c 0 5p
 .control
 set num_threads=1
 tran 2n $&tstop 0 20n
+write droop.raw v(xa.hold) v(xb.hold) v(xc.hold) v(xd.hold) v(xe.hold)
 * every measure preset to -1, so one that fails stops the bench instead of leaving a figure
 let ha0 = -1
 let ha1 = -1

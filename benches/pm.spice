@@ -55,6 +55,7 @@ foreach dv 0 0.3 0.6
   let tl = -v(out) / v(inn)
   let tl_db = db(tl)
   let tl_ph = 180 / pi * cph(tl)
+  write pm_{$lv}.raw tl_db tl_ph
   let ph0 = tl_ph[0]
   if abs(ph0) > 5
     echo "ERROR: pm: loop gain at 10 Hz has phase $&ph0 deg, not ~0: loop sign wrong"

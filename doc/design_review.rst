@@ -193,4 +193,5 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - Drivers glitch at power-up when VDD comes before VDDD.
      - low
      - Harmless to data (the flush follows rst_n); the supply order goes in the datasheet.
-     - Not built yet: the datasheet (signoff/pending, datasheet).
+     - doc/datasheet.md, "Power-up and supply order": VDDD before or with VDD, rst_n low until
+       both are up, with the figures of this finding.

@@ -37,6 +37,22 @@ VRST).
 
 ![core layout](doc/plots/core_layout.png)
 
+## Channel ports (spice/channel.spice)
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 3.0-3.6 V | pixels, drivers, column select, core |
+| VDDD | supply | 1.08-1.32 V | the drivers' input inverters (the sequencer's logic level) |
+| VSS | supply | 0 V | ground, NMOS bodies |
+| VAB | bias | 1.2 V | DRST's off level (anti-blooming clamp) and VRST's flush level |
+| IBIAS | bias | 10 uA into the pin | the core's bias diode (amplifier and column sink) |
+| VIDLE | bias | 1.0 V | column side of the 15 idle column selects on the bus |
+| L_FLUSH, L_DRST, L_CRST, L_SMP | in | VDDD | reset flush, diode reset, hold reset, sample (all pixels) |
+| L_RSEL0..L_RSEL15 | in | VDDD | row selects |
+| L_CSEL | in | VDDD | column select |
+| PD0..PD15 | analog | 0-VDD | photodiode nodes (the photodiodes are outside the channel) |
+| OUT | out | 0.45-1.9 V | buffer output, 5 pF load |
+
 ## Results
 
 From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
@@ -97,18 +113,23 @@ typ at tt, 2026-12-23), because the sample transistor shares charge in subthresh
 
 ## Use
 
-    make typ     # the whole channel at typical through the sequencer: reads 5, 2, 5, 5, 5, then every row
-    make layout  # draws the core (build/layout/core.gds), extracts it, prints DRC and LVS
-    make test    # pytest, then signoff run on signoff/core.toml and signoff/lavra-scan.toml
+    make typ        # the whole channel at typical through the sequencer: reads 5, 2, 5, 5, 5, then every row
+    make corners    # every transistor bench at every corner
+    make mc         # 20 mismatch samples at typical: inl, settle and the untrimmed offsets
+    make layout     # draws the core (build/layout/core.gds), extracts it, prints DRC and LVS
+    make model      # the read-chain model at every corner: dr_db, inl_gap_pct, the noise estimate
+    make flow       # the sequencer through the OpenROAD flow: slack at slow and fast, route violations
+    make datasheet  # doc/datasheet.md and its plots, from the last signoff run and make mc
+    make test       # pytest, then signoff run on signoff/core.toml and signoff/lavra-scan.toml
 
-Also `make corners` (every transistor bench at every corner), `make mc` (20 mismatch samples of
-inl and settle at typical). `make model` and `make datasheet` are not built yet: they exit 1
-and point at signoff/pending.
+`make datasheet` runs `make signoff` and `make mc` first where their reports are missing, so on a
+clean clone it takes about as long as both.
 
 ## Tools the project needs
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng), xschem, Icarus Verilog, Verilator
-(lint), Magic, Netgen and KLayout (the core's layout, LVS and DRC), Python 3 with the packages of
+(lint), Magic, Netgen and KLayout (the core's layout, LVS and DRC), Yosys, OpenROAD, OpenSTA and
+the OpenROAD flow scripts under $FLOW_HOME (the sequencer's flow), Python 3 with the packages of
 requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and
 `signoff`, the project's sign-off tool: only a last line SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending. `.ci/run` installs what it can
@@ -122,10 +143,11 @@ and runs `make test`.
 | layout/ | core.tcl (the readout core in Magic), layout.mk |
 | spice/ | column.spice, channel.spice (hand-written levels), sequencer.spice (d_cosim wrapper) |
 | rtl/ | sequencer.sv, its testbench (rtl/tb/) and rtl.mk |
-| benches/ | one ngspice deck a bench; photodiode.spice (bench model), conditions, frames, fixture includes |
-| lavra/ | Python: raw reading (spicelib), INL and settling measures, post scripts, the typ host |
-| tests/ | pytest with known answers; tests/faults/*.patch (deliberate test bugs) |
+| flow/ | the sequencer's OpenROAD flow: config.mk, constraint.sdc, run.sh, timing.tcl, figures.py, flow.mk |
+| benches/ | one ngspice deck a bench; benches/model/ the model's block decks; photodiode.spice (bench model), conditions, frames, fixture includes |
+| lavra/ | Python: raw reading (spicelib), INL, settling and edge measures, post scripts, the typ host, the model, the datasheet and its plots |
+| tests/ | pytest with known answers; tests/cases/ the inputs written here (an RC noise deck, flow reports, datasheet reports); tests/faults/*.patch (deliberate test bugs). No test uses a file taken from elsewhere, so there is no tests/fixtures/ |
 | signoff/ | lavra-scan.toml, core.toml, the locked limits copies, pending |
-| doc/ | design_review.rst (every finding and its test), failures.md, corners.md, headroom.md, plan-changes.md, plots/ |
+| doc/ | datasheet.md (generated), design_review.rst (every finding and its test), benches.md (how each bench measures), cells.md (sizing reasons and ports), failures.md, corners.md, headroom.md, plan-changes.md, plots/ |
 
 Netlists and runs go to build/, never committed.

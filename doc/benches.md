@@ -299,6 +299,18 @@ wait has a time-out and a watchdog ends the run at 200 us (the scenarios take ab
 fault fails a named check instead of hanging. The planted faults seq_no_flush and seq_swap_bits
 must each give failures above 0.
 
+## offset
+
+The offset bench gives the untrimmed offsets for `make mc` and the datasheet. No row judges it,
+so `signoff run` skips it, and `make mc` runs it over 20 mismatch samples at tt, each of which
+draws a new pixel, column sink and buffer. One dark pixel goes through a flushed reset and a
+frame by the level shifters, is then selected and read by its follower into the core's 5 uA
+column sink. dark_v is COL at the host's sample instant, and its spread over the samples is the
+pixel-to-pixel dark level. The buffer then follows an INP held 0.25 V below that level, and
+amp_offset_mv is OUT - INP from an operating point. Because each sample also draws a new column
+sink, the dark_v spread is that between pixels of different columns, a little more than within
+one column.
+
 ## model
 
 The model bench is a command (`python3 -m lavra.model`) that simulates its blocks at the corner
