@@ -67,24 +67,18 @@ def test_garbled_noise_fails(rc_raw, tmp_path):
         model.read_noise_raw(_rewrite(rc_raw, tmp_path, garble))
 
 
-def test_negative_noise_fails(rc_raw, tmp_path):
-    def negate(text):
+@pytest.mark.parametrize("line, value, message", [
+    (2, "-4.0e-08", "negative noise in onoise_r1"),          # onoise_r1 at the first point
+    (4, "nan", "nan or inf noise in onoise_r1_thermal"),    # onoise_r1_thermal there
+])
+def test_negative_or_nan_noise_fails(rc_raw, tmp_path, line, value, message):
+    def edit(text):
         head, body = text[:_values_start(text)], text[_values_start(text):]
         lines = body.split("\n")
-        lines[2] = "\t-" + lines[2].strip()  # onoise_r1 at the first point
+        lines[line] = "\t" + value
         return head + "\n".join(lines)
-    with pytest.raises(model.NoiseError, match="negative noise in onoise_r1"):
-        model.read_noise_raw(_rewrite(rc_raw, tmp_path, negate))
-
-
-def test_nan_noise_fails(rc_raw, tmp_path):
-    def nan(text):
-        head, body = text[:_values_start(text)], text[_values_start(text):]
-        lines = body.split("\n")
-        lines[4] = "\tnan"  # onoise_r1_thermal at the first point
-        return head + "\n".join(lines)
-    with pytest.raises(model.NoiseError, match="nan or inf noise in onoise_r1_thermal"):
-        model.read_noise_raw(_rewrite(rc_raw, tmp_path, nan))
+    with pytest.raises(model.NoiseError, match=message):
+        model.read_noise_raw(_rewrite(rc_raw, tmp_path, edit))
 
 
 def test_missing_noise_file_fails(tmp_path):

@@ -56,13 +56,17 @@ VRST).
 ## Results
 
 From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
-run by `.ci/run` on a clean clone with an empty HOME at commit 545e47d, 2026-12-23: 19 min 0 s
-on 8 cores, with ../shared beside the clone (the lock check passed in both). The drawn core ends
-SIGNOFF PASS (DRC 0 errors, LVS match, 2 of 2 faults caught); the channel ends SIGNOFF OPEN (everything that failed stands in signoff/pending). Worst over the
-corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and
-ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt. "Extracted" means the readout
-core is its Magic extraction (capacitance only) while the pixels, drivers and column select
-are schematics; "schematic" means no drawn block takes part.
+run by `.ci/run` on a clean clone with an empty HOME at commit 2a7bba3, 2026-12-23: 19 min 3 s
+on 8 cores, with ../shared beside the clone (the lock check passed in both). pytest passed 47 of
+47. Both configurations end SIGNOFF PASS: the drawn core with DRC 0 errors, LVS match and 2 of 2
+faults caught, the channel with every row met and 4 of 4 faults caught. signoff/pending is
+empty. Worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C),
+ff_hot (3.6 V, 85 C) and ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt.
+"Extracted" means the readout core is its Magic extraction (capacitance only) while the pixels,
+drivers and column select are schematics; "schematic" means no drawn block takes part; "model"
+is the Python read-chain model (lavra/model.py) fitted to block runs at the same corner, with
+the core extracted. doc/datasheet.md has the same figures with the noise terms and the untrimmed
+offsets.
 
 | Row | Limit | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|
@@ -72,17 +76,19 @@ are schematics; "schematic" means no drawn block takes part.
 | droop: hold droop over 100 us at 85 C | <= 2 mV | 0.004 mV | ff_hot | extracted | met |
 | pm: phase margin into 5 pF | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
 | pm_core: the same, core alone (signoff/core.toml) | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
-| dr: dynamic range (model, worst corner) | >= 66 dB | - | - | - | pending: model not built |
+| dr: dynamic range, 0.6 V over the noise at hold | >= 66 dB | 66.83 dB | ff_hot_lv | model | met |
 | power: amplifier + column source | <= 3 mW | 1.020 mW | tt | extracted | met |
-| model_inl_gap: model INL vs transistors | <= 0.3 % | - | - | - | pending: model not built |
+| model_inl_gap: model INL vs transistors | <= 0.3 % | 0.006 % (model 0.152 %, transistors 0.158 %) | tt | model | met |
 | inl_mc: INL over mismatch | <= 1 % | 0.157 % | tt, sample 3 | extracted | met |
 | settle_mc: settling over mismatch | <= 150 ns | 62.9 ns | tt, sample 10 | extracted | met |
 | inl_stretch (stretch) | <= 0.3 % | 0.184 % | ss_cold | extracted | met |
-| dr_stretch (stretch) | >= 70 dB | - | - | - | not measured: model not built |
+| dr_stretch (stretch) | >= 70 dB | 66.83 dB | ff_hot_lv | model | missed (gates nothing) |
 | function_typ: reads not returning their row, tt | 0 | 0 | tt | extracted | met |
 | function: the same at every corner | 0 | 0 | all five | extracted | met |
-| logic_bench: sequencer testbench failures | 0 | 0 | - | RTL | met; both sequencer faults caught |
-| logic_setup_slack, logic_hold_slack, logic_route | >= 0 ns, 0 | - | - | - | pending: flow not built |
+| logic_bench: sequencer testbench failures | 0 | 0 | - | RTL | met |
+| logic_setup_slack: worst of slow and fast, 5 % derate | >= 0 ns | 7.246 ns | slow | routed | met |
+| logic_hold_slack: the same | >= 0 ns | 0.124 ns | fast | routed | met |
+| logic_route: violations after detailed routing | 0 | 0 | - | routed | met |
 | typ_span (own): dark to over-lit hold span | >= 0.6 V | 1.085 V | tt | extracted | met |
 | typ_holds (own): holds out of order with light | 0 | 0 | tt | extracted | met |
 | span (own): pixel's hold span at each corner | >= 0.6 V | 0.910 V | ss_cold | extracted | met |
@@ -91,14 +97,25 @@ are schematics; "schematic" means no drawn block takes part.
 | leak (own): hold-node leakage | <= 2 pA | 23.9 fA | ff_hot | schematic | met |
 | lvlsh (own): level-shifter edge delay | <= 10 ns | 5.33 ns | ss_hot | schematic | met |
 
-The planted faults are caught: the sequencer without its reset flush and with two output bits
-swapped (logic_bench), the Miller capacitor drawn at a quarter of its area in sheet and layout
-(pm 29.4 deg at ff_hot, pm bench on a patched copy, 2026-12-23; it fails pm and pm_core), and the input pair's gate contacts swapped in the
-layout (LVS of signoff/core.toml). The core is 120.1 x 45.5 um (`make layout`), 5461 um2 by signoff's area figure in the CI run.
+The noise behind dr, from the model bench of that run at ff_hot_lv, referred to the hold node:
+the read chain from .noise 230.5 uV (an estimate: ngspice has no periodic noise analysis),
+and kT/C of the PD reset, the hold reset and the sample switch, 73.2, 77.3 and 100.9 uV, which
+add up to kT/C of the 230 fF hold. The pixel's follower and the column sink make about half of
+the read chain's noise. The expected range of ten reads from that noise is 0.54 mV, beside
+the read_spread row's noiseless 0.043 mV. The sequencer's flow has 281 cells on a 154 x 154 um
+die.
 
-Wall time of each bench at its slowest corner in that run, eight runs sharing the cores: typ
-523 s (ss_cold), spread 153 s (tt), settle 135 s (tt), lag 71 s (tt), inl 62 s (ss_cold), droop
-9 s, lvlsh 6 s, pm 4 s, power 2 s, leak 1 s, rtl under 1 s; signoff/core.toml 24 s of checks.
+The planted faults are caught: the sequencer without its reset flush (16 failed checks) and
+with two output bits swapped (538), both by logic_bench; the Miller capacitor drawn at a quarter
+of its area in sheet and layout (pm 29.4 deg at ff_hot; it fails pm and pm_core); the input
+pair's gate contacts swapped in the layout (LVS of signoff/core.toml); and the hold capacitor
+drawn at half its area (dr 65.75 dB at ff_hot_lv). The core is 120.1 x 45.5 um (`make layout`),
+5461 um2 by signoff's area figure.
+
+Wall time of each bench at its slowest corner in that run, from its run folder's file times,
+eight runs sharing the cores: typ 719 s (ff_hot_lv), spread 181 s (tt), settle 176 s (tt), flow
+102 s, inl 78 s (ff_hot), lag 77 s (ff_hot_lv), model 23 s (ss_cold), droop 10 s, lvlsh 6 s, pm
+2 s, power 2 s, leak and rtl under 1 s.
 
 The crossings that the specification's ranges allow beyond the five corners (ss at -20 C and
 3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI, on

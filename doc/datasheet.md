@@ -234,6 +234,6 @@ Every figure above names one of these runs. The commit is the tree's at generati
 
 | Run | Command | Configuration | Folder | Verdict | Not applicable | Date | Commit |
 |---|---|---|---|---|---|---|---|
-| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | /work/var/ds/build/signoff/lavra-scan | SIGNOFF PASS | lock, logic, liberty, arcs, reference, rebuilt, goals | 2026-12-23 04:50 UTC | 5db3314 modified |
-| B | `signoff run signoff/core.toml` | signoff/core.toml | /work/var/ds/build/signoff/core | SIGNOFF PASS | lock, lef, rebuilt, goals | 2026-12-23 03:41 UTC | 5db3314 modified |
-| C | `make mc` | signoff/lavra-scan.toml | /work/var/ds/build/signoff/mc | none (signoff sim) | - | 2026-12-23 03:37 UTC | 5db3314 modified |
+| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF PASS | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-23 05:26 UTC | 2a7bba3 |
+| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-23 05:08 UTC | 2a7bba3 |
+| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-23 05:41 UTC | 2a7bba3 |
