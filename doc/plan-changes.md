@@ -17,3 +17,5 @@ where the built channel differs from it; each names the run that led to it.
 | Soft reset: VRST = VDD, gates at VDD | Flushed reset: VRST is pulled to VAB for the first 160 ns of the power-up flush, 80 ns of CRST and 160 ns of DRST, then returns to VDD; a 21st level shifter makes VRST from the sequencer's flush bit | A soft reset ends in subthreshold and remembers where it started: 50 mV of lag one frame after a bright frame and 66.8 mV of dark-level drift over 30 frames at tt (lag bench with the flush held off, 2026-12-22; review of the first cut, F10). With the flush both are below 0.07 mV at every corner, and the span at ss_cold is 0.910 V. |
 | Row select between the follower's source and COL | Row select on the follower's drain; the follower's source is COL | With the select on the source side, an unselected follower's source floated, relaxed by ~0.4 V over 100 us and moved hold 1.7-2.0 mV through the follower's gate-source capacitance at ff_hot (review of the first cut, F1). On the drain side the source stays on the driven COL and the span-bottom droop is at most 0.004 mV (droop bench, 85 C corners). |
 | Channel ports VDD VDDD VSS VRST VAB ... | VDD VDDD VSS VAB IBIAS VIDLE L_FLUSH L_DRST ... | VRST is made inside the channel by its own driver. |
+| Read-chain noise at HOLD <= 150 uV rms, .noise from 100 Hz to 1 GHz | 183-231 uV over the corners, .noise from 1 Hz to 10 GHz | The band is wider so that nothing is left out: 1/f noise below 100 Hz still reaches a read late in a long frame, and the path's noise falls only 20 dB a decade above 100 MHz (16 uV at OUT between 300 MHz and 1 GHz at tt, path deck in a development copy, 2026-12-23). The pixel's follower and the column sink make about half of the noise power. With kT/C_h the total is 214-273 uV and dr is 66.83 dB at its worst (ff_hot_lv), against the plan's 69 dB (model bench, CI run of 2a7bba3). |
+| Sequencer timed by the flow's own reports | the routed netlist and SPEF timed in standalone OpenSTA, once with each Liberty | OpenROAD's SPEF reader misses the clock buffers whose names carry the clock port's brackets and leaves the clock tree without wire load (doc/failures.md). |
