@@ -234,6 +234,6 @@ Every figure above names one of these runs. The commit is the tree's at generati
 
 | Run | Command | Configuration | Folder | Verdict | Not applicable | Date | Commit |
 |---|---|---|---|---|---|---|---|
-| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF PASS | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-23 05:26 UTC | 2a7bba3 |
-| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-23 05:08 UTC | 2a7bba3 |
-| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-23 05:41 UTC | 2a7bba3 |
+| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF PASS | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-23 06:28 UTC | a1476f2 |
+| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-23 06:09 UTC | a1476f2 |
+| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-23 06:37 UTC | a1476f2 |
