@@ -24,16 +24,8 @@ Vf_flush l_flush f_flush pwl(0 {vddd} 160n {vddd} 161n 0)
 Vp_flush f_flush p_flush pulse(0 {vddd} {t_f1} 1n 1n 79n {t_per})
 Vq_flush p_flush 0 pulse(0 {vddd} {t_f1+480n} 1n 1n 159n {t_per})
 
-* drivers as in the channel
-Xdrv_vrst vdd vddd 0 vab l_flush vrst_b vrst lvlsh
-Xdrv_drst vdd vddd 0 vab l_drst drst drst_b lvlsh
-Xdrv_crst vdd vddd 0 0 l_crst crst crst_b lvlsh
-Xdrv_smp vdd vddd 0 0 l_smp smp smp_b lvlsh
-* line loads, 13 more pixels and wire
-Cl_vrst vrst 0 150f
-Cl_drst drst 0 150f
-Cl_crst crst 0 150f
-Cl_smp smp 0 150f
+* drivers and line loads
+.include benches/pixel_drivers.spice
 
 * pixels unselected, COL at 0 V
 Vrs rs 0 0

@@ -15,19 +15,12 @@ Vddd vddd 0 dc {vddd} pwl(0 0 20n {vddd})
 Vab vab 0 dc {vab} pwl(0 0 20n {vab})
 Ib vdd ibias dc {ibias} pwl(0 0 20n {ibias})
 
-* drivers as in the channel: VDD VDDD VSS VLO IN OUT OUTB
-Xdrv_vrst vdd vddd 0 vab l_flush vrst_b vrst lvlsh
-Xdrv_drst vdd vddd 0 vab l_drst drst drst_b lvlsh
-Xdrv_crst vdd vddd 0 0 l_crst crst crst_b lvlsh
-Xdrv_smp vdd vddd 0 0 l_smp smp smp_b lvlsh
+* drivers and line loads, and the row select
+.include benches/pixel_drivers.spice
 Xdrv_rsel vdd vddd 0 0 l_rsel rsel rsel_b lvlsh
 Vl_rsel l_rsel 0 pwl(0 0 {t_rd} 0 {t_rd+1n} {vddd})
 
-* the other 15 pixels' gates and the wire on each global line; the wire on COL
-Cl_vrst vrst 0 150f
-Cl_drst drst 0 150f
-Cl_crst crst 0 150f
-Cl_smp smp 0 150f
+* column wire
 Cwire col 0 50f
 
 * one pixel, dark, read into the core's column sink (5 uA)

@@ -59,7 +59,7 @@ w=12.9e-6
 l=12.9e-6
 m=1
 spiceprefix=X}
-T {Csh (C1) 12.9 x 12.9 um, ~250 fF: kT/C 148 uV rms at 85 C, cap bcs} 60 240 0 0 0.2 0.2 {}
+T {Csh (C1) 12.9 x 12.9 um, 230-280 fF by corner (model bench): kT/C 147 uV at ff_hot} 60 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 270 0 1 {name=l13 lab=hold}
 C {lab_pin.sym} 0 330 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=Msf

@@ -7,15 +7,8 @@ Vdd vdd 0 pwl(0 0 20n {vdd})
 Vddd vddd 0 pwl(0 0 20n {vddd})
 Vab vab 0 pwl(0 0 20n {vab})
 
-* drivers as in the channel, each line loaded as the lvlsh bench loads it
-Xdrv_vrst vdd vddd 0 vab l_flush vrst_b vrst lvlsh
-Xdrv_drst vdd vddd 0 vab l_drst drst drst_b lvlsh
-Xdrv_crst vdd vddd 0 0 l_crst crst crst_b lvlsh
-Xdrv_smp vdd vddd 0 0 l_smp smp smp_b lvlsh
-Cl_vrst vrst 0 150f
-Cl_drst drst 0 150f
-Cl_crst crst 0 150f
-Cl_smp smp 0 150f
+* drivers and line loads
+.include benches/pixel_drivers.spice
 
 * dark and over-lit pixels, unselected
 Vrs rs 0 0

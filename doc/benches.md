@@ -52,6 +52,10 @@ channel bench runs `tran ... uic` from all nodes at 0 V, ramps the supplies and 
 and lets the reset flush (0 to 400 ns) bring PD and hold to their levels, as at power-up. A priming
 frame at t_f1, t_int of integration and the sampling frame at t_f2 follow.
 
+The pixel benches that run frames without the whole channel (lag, offset and the model's frame
+deck) take the four frame drivers from benches/pixel_drivers.spice, each line loaded with 150 fF
+for the other pixels' gates and its wire.
+
 Every bench that includes the buffer loads OUT with 5 pF, and the core always gets its 10 uA IBIAS
 from a current source. Decks with floating hold nodes run with gmin 1e-15 S and reltol 1e-5. The
 default gmin of 1e-12 S sits across each junction of the hold node and drains it by several pA,

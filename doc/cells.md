@@ -28,7 +28,9 @@ RSEL is high, as often as the host asks.
   in 80 ns, and the soft reset to VDD then starts from there every frame.
 - Msmp 0.3/2. The long L keeps the off-state leak of hold into an over-lit PD at or below 1 pA at
   ff_hot (design review R4). SMP's 200 ns still equalise PD and hold.
-- Csh, cap_cmim 12.9 x 12.9 um, about 250 fF. kT/C on it is 148 uV rms at 85 C with cap bcs.
+- Csh, cap_cmim 12.9 x 12.9 um. With the junctions and the follower's gate, hold measures
+  230-280 fF over the corners and kT/C on it is 147 uV rms at ff_hot (model bench, CI run of
+  a1476f2).
   A MIM capacitor has no diffusion under it, so it collects no stray photocarriers.
 - Msf 2/1 at 5 uA. L of 1 um halves DIBL, so the gain varies less over the span (INL).
 - Msel 2/0.45 sits on the follower's drain, so its drop comes off the follower's Vds headroom and

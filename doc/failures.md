@@ -83,6 +83,10 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/lavra-sca
   integration let ngspice arrive at the edge with too large a step. Fix: a 5 ns ceiling.
 - **signoff refused droop_mv = 0.004 as not in mV.** With the row select on the drain side the
   droop is microvolts. Fix: the bench lists droop_mv (and lag, drift_mv) as printed in mV.
+- **read_spread showed "not measured" in a single-corner run.** `signoff sim ... inl settle
+  spread ... --corner tt` during the style pass, 2026-12-23: spread_mv = 0.0256 was taken for a
+  figure without its unit's prefix. The full run judged it met. Fix: the spread bench lists
+  spread_mv in as_printed, as droop and lag do with theirs. The limit is unchanged.
 
 ## Core layout (layout/core.tcl)
 
