@@ -60,8 +60,8 @@ run by `.ci/run` on a clean clone with an empty HOME at commit 2a7bba3, 2026-12-
 on 8 cores, with ../shared beside the clone (the lock check passed in both). pytest passed 47 of
 47. Both configurations end SIGNOFF PASS: the drawn core with DRC 0 errors, LVS match and 2 of 2
 faults caught, the channel with every row met and 4 of 4 faults caught. signoff/pending is
-empty. The same run on a clean clone of a1476f2, the commit that added the datasheet, gave the
-same tables in 19 min 3 s. Worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C),
+empty. The same run on clean clones of a1476f2 (the commit that added the datasheet, 19 min 3 s)
+and of 4b2879d (the review's shared driver include, 20 min 46 s) gave the same tables. Worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C),
 ff_hot (3.6 V, 85 C) and ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt.
 "Extracted" means the readout core is its Magic extraction (capacitance only) while the pixels,
 drivers and column select are schematics; "schematic" means no drawn block takes part; "model"
