@@ -2,7 +2,7 @@
 .param t_int=4u
 
 * span-bottom and over-lit photocurrents
-.param i_bot=62n
+.param i_bot=75n
 .param i_over={10*i_bot}
 
 * VAB 1.2 V, not the plan's 0.85 V, so an over-lit read stays inside the buffer's range

@@ -1,8 +1,6 @@
-* photodiode: bench model of the pixel's n+/p-substrate photodiode
-.subckt photodiode PD VSS iph=0 cj0=285f
-Dj VSS PD dpd_j
+* photodiode: the light current of the pixel's photodiode (bench model)
+* The junction is the pixel's own drawn Dpd, so the model carries the light alone and no junction
+* is counted twice.
+.subckt photodiode PD VSS iph=0
 Iph PD VSS dc {iph}
-* CJO 285 fF gives ~200 fF at 1 V reverse. IS 1e-17 A lets an unclamped over-lit PD
-* forward-bias, so the anti-blooming clamp is really tested.
-.model dpd_j D (IS=1e-17 N=1.0 CJO={cj0} VJ=0.7 M=0.4 EG=1.11 XTI=3)
 .ends photodiode

@@ -3,10 +3,11 @@ spread: spread of ten consecutive reads of one pixel
 .include benches/photodiode.spice
 .include spice/column.spice
 .include spice/channel.spice
-.param iph0=0 iph1={i_over} iph2={i_bot/2} iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
+.param i_sat=20u
+.param iph0=0 iph1={i_sat} iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .include benches/channel_fixture.spice
 .include benches/frames.spice
-* a read every 360 ns, pixel 1 once, then pixel 2 ten times
+* a read every 360 ns, the over-lit pixel 1 once, then the dark pixel 2 ten times
 .param t_s0={t_frame_end+100n}
 .param t_s1={t_s0+360n}
 .param t_s2={t_s1+360n}

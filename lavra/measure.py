@@ -82,6 +82,28 @@ def spread(values):
     return float(values.max() - values.min())
 
 
+def clamp_knee(x, y, n_fit=3):
+    """Knee of a curve that rises along one line and then along a much flatter one (a clamp).
+
+    The first n_fit points fit the lower line and the last n_fit the upper one; the knee is
+    where the two lines meet. Returns (x_knee, y_at_knee), y taken from the measured curve
+    (linear between points) at x_knee, so a rounded corner gives the lower, true value.
+    Raises ValueError unless x rises, the upper slope is at most a quarter of the lower one and
+    the knee lies between the two fitted groups.
+    """
+    x, y = _pair(x, y, least=2 * n_fit)
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("knee: x does not rise")
+    lo_slope, lo_offset = np.polyfit(x[:n_fit], y[:n_fit], 1)
+    hi_slope, hi_offset = np.polyfit(x[-n_fit:], y[-n_fit:], 1)
+    if lo_slope <= 0 or abs(hi_slope) > lo_slope / 4:
+        raise ValueError(f"knee: no clamp in the curve (slopes {lo_slope:.4g} and {hi_slope:.4g})")
+    x_knee = (hi_offset - lo_offset) / (lo_slope - hi_slope)
+    if not x[n_fit - 1] < x_knee < x[-n_fit]:
+        raise ValueError(f"knee: at {x_knee:.4g}, outside the points between the fitted groups")
+    return float(x_knee), float(np.interp(x_knee, x, y))
+
+
 def _upward_crossings(t, v, level):
     # a crossing ends at the first sample above level after one at or below it
     above = v > level

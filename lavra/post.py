@@ -81,15 +81,102 @@ def spread(run):
     rises = measure.rising_edges(t, csel, 0.5 * csel.max())
     if len(rises) != 11:
         raise ValueError(f"spread: expected 11 reads, found {len(rises)}")
+    falls = measure.falling_edges(t, csel, 0.5 * csel.max())
     reads = [measure.value_at(t, out, r + 199e-9) for r in rises[1:]]
     for i, v in enumerate(reads, 1):
         print(f"read{i}_v = {v:.6f}")
+    # the first dark read after the over-lit one, settled to its value at CSEL's fall
+    t_on, t_off = rises[1], falls[1]
+    keep = (t >= t_on) & (t <= t_off - 1e-9)
+    final = measure.value_at(t, out, t_off - 1e-9)
+    ts = measure.settling_time(t[keep], out[keep], t_on, BAND_V, final=final)
+    print(f"overlit_read_v = {measure.value_at(t, out, rises[0] + 199e-9):.4f}")
+    print(f"settle_after_overlight_ns = {ts * 1e9:.2f}")
     print(f"first_minus_last_mv = {(reads[0] - reads[-1]) * 1e3:.4f}")
     print(f"spread_mv = {measure.spread(reads) * 1e3:.4f}")
 
 
 READ_TOL_V = 5e-3   # a read lies within 5 mV of gain x hold + offset of its own row
 LEVEL_STEP_V = 0.040  # the typ bench's in-span hold levels are at least 40 mV apart
+
+
+SPAN_PIXELS = 14  # the dark pixel and the light ladder; pixel 15 is the over-light one
+
+
+def span(run):
+    """Hold span where the photodiode reaches its clamp, over a light ladder; over-light minima."""
+    k_step = _number(run / "k_step.txt")
+    t_f1, t_end_int = (float(x) for x in (run / "t_end_int.txt").read_text().split())
+    t_hold = _number(run / "t_hold.txt")
+    names = [f"v(pd{r})" for r in range(16)] + [f"v(xcol.xpix{r}.hold)" for r in range(16)]
+    tr = read_traces(run / "span.raw", names)
+    t = tr["axis"]
+    hold = np.array([measure.value_at(t, tr[f"v(xcol.xpix{r}.hold)"], t_hold) for r in range(16)])
+    pd = np.array([measure.value_at(t, tr[f"v(pd{r})"], t_end_int) for r in range(16)])
+    light = 0.65 * k_step ** np.arange(SPAN_PIXELS - 1)  # pixels 1..13, in units of i_bot
+    depth = hold[0] - hold[1:SPAN_PIXELS]
+    k_clamp, span_v = measure.clamp_knee(light, depth)
+    print(f"pd_dark_v = {pd[0]:.4f}")
+    print(f"pd_clamp_v = {pd[SPAN_PIXELS - 1]:.4f}")
+    print(f"hold_dark_v = {hold[0]:.4f}")
+    print(f"clamp_light_ibot = {k_clamp:.3f}")
+    print(f"clamp_span_margin_v = {span_v - SPAN_V:.4f}")
+    print(f"clamp_span_v = {span_v:.4f}")
+    # over-light pixel: the lowest PD and hold from the first frame on (the power-up flush
+    # comes before it)
+    run_on = t >= t_f1
+    pd_min = float(tr["v(pd15)"][run_on].min())
+    hold_min = float(tr["v(xcol.xpix15.hold)"][run_on].min())
+    print(f"pd_min_v = {pd_min:.4f}")
+    print(f"hold_min_v = {hold_min:.4f}")
+    print(f"overlight_min_v = {min(pd_min, hold_min):.4f}")
+
+
+VGS_MAX_V = 3.3  # the kit's gate-source maximum for the thick-oxide devices
+
+
+def stress(run):
+    """Farthest node past either rail, largest voltage across a device, gate-source over 3.3 V."""
+    from lavra import netlist
+    from lavra.raw import read_columns
+    t_start, vdd = (float(x) for x in (run / "stress_window.txt").read_text().split())
+    tr = read_columns(run / "stress.raw", lambda n: n.startswith("v(") and not netlist.is_internal(n))
+    keep = tr["axis"] >= t_start
+    if keep.sum() < 100:
+        raise ValueError("stress: fewer than 100 points after the supplies' ramp")
+    nodes = {name[2:-1]: wave[keep] for name, wave in tr.items()
+             if name.startswith("v(") and not netlist.is_internal(name)}
+    nodes["0"] = np.zeros(keep.sum())
+    below = {n: -v.min() for n, v in nodes.items()}
+    above = {n: v.max() - vdd for n, v in nodes.items()}
+    n_below, n_above = max(below, key=below.get), max(above, key=above.get)
+    print(f"post: lowest node {n_below} at {-below[n_below]:.3f} V, highest {n_above} at "
+          f"{vdd + above[n_above]:.3f} V", file=sys.stderr)
+    devices = netlist.flatten(netlist.read_deck(run / "run.sp"))
+    worst, worst_dev, over = 0.0, None, []
+    for name, kind, terms in devices:
+        missing = [n for n in terms if n not in nodes]
+        if missing:
+            raise ValueError(f"stress: {name} has nodes with no trace: {missing}")
+        waves = np.array([nodes[n] for n in terms])
+        across = float((waves.max(axis=0) - waves.min(axis=0)).max())
+        if across > worst:
+            worst, worst_dev = across, name
+        if kind.startswith("sg13_") and kind.endswith("mos"):
+            drain, gate, source = waves[0], waves[1], waves[2]
+            vgs = float(np.maximum(abs(gate - source), abs(gate - drain)).max())
+            if vgs > VGS_MAX_V:
+                over.append((name, vgs))
+    print(f"post: largest voltage across a device {worst:.3f} V on {worst_dev}", file=sys.stderr)
+    for name, vgs in sorted(over):
+        print(f"post: gate to channel {vgs:.3f} V on {name}", file=sys.stderr)
+    print(f"devices = {len(devices)}")
+    print(f"below_vss_v = {max(below.values()):.4f}")
+    print(f"above_vdd_v = {max(above.values()):.4f}")
+    print(f"excursion_v = {max(0.0, max(below.values()), max(above.values())):.4f}")
+    print(f"vmax_dev_v = {worst:.4f}")
+    print(f"vmax_over_vdd_v = {worst - vdd:.4f}")
+    print(f"vgs_over_3v3 = {len(over)}")
 
 
 def typ(run):
@@ -142,7 +229,7 @@ def typ(run):
     print(f"wrong_reads = {wrong}")
 
 
-BENCHES = {"inl": inl, "settle": settle, "spread": spread, "typ": typ}
+BENCHES = {"inl": inl, "settle": settle, "span": span, "spread": spread, "stress": stress, "typ": typ}
 
 
 def main(argv):

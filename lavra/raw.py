@@ -49,3 +49,52 @@ def _checked(path, name, values):
     if not np.all(np.isfinite(values)):
         raise RawError(f"{path}: trace {name!r} holds a value that is not finite")
     return values
+
+
+def read_columns(path, keep):
+    """Traces of a binary real ngspice raw file whose names keep(name) accepts, read through a
+    memory map so that a file of thousands of traces is never loaded whole.
+    Returns {name (lower case): array} with the axis under 'axis'."""
+    path = Path(path)
+    if not path.is_file():
+        raise RawError(f"{path}: no such raw file")
+    with open(path, "rb") as f:
+        head = b""
+        while not head.endswith(b"Binary:\n"):
+            line = f.readline()
+            if not line:
+                raise RawError(f"{path}: no binary section")
+            head += line
+        offset = f.tell()
+    text = head.decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    for i, line in enumerate(text):
+        key, _, value = line.partition(":")
+        if key in ("Flags", "No. Variables", "No. Points"):
+            fields[key] = value.strip()
+        if key == "Variables":
+            n_vars = int(fields.get("No. Variables", "0"))
+            for row in text[i + 1:i + 1 + n_vars]:
+                parts = row.split()
+                if len(parts) < 3:
+                    raise RawError(f"{path}: garbled variable line {row!r}")
+                names.append(parts[1].lower())
+            break
+    if "real" not in fields.get("Flags", ""):
+        raise RawError(f"{path}: not a real raw file (flags {fields.get('Flags')!r})")
+    try:
+        n_vars, n_points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as exc:
+        raise RawError(f"{path}: no variable or point count") from exc
+    if len(names) != n_vars or n_vars < 2:
+        raise RawError(f"{path}: {len(names)} variables listed for {n_vars}")
+    size = path.stat().st_size - offset
+    if size != 8 * n_vars * n_points:
+        raise RawError(f"{path}: {size} bytes of data for {n_points} points of {n_vars} variables")
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(n_points, n_vars))
+    out = {"axis": _checked(path, "axis", np.array(data[:, 0]))}
+    for k, name in enumerate(names[1:], 1):
+        if keep(name):
+            out[name] = _checked(path, name, np.array(data[:, k]))
+    return out

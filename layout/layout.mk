@@ -1,8 +1,6 @@
-# Readout core layout: drawn by Magic, extracted and checked by signoff
+# Drawn cells: each drawn by its Magic script, extracted and checked by signoff
 
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_CONFIG := signoff/core.toml
-CORE_GDS    := build/layout/core.gds
 PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_JOBS ?= 4
 
@@ -13,18 +11,22 @@ build/xschem/core.spice: xschem/amp.sch xschem/colsrc.sch
 
 # Magic stops a script at its first error and still exits 0, so the old GDS is removed first
 # and the log is checked after.
-$(CORE_GDS): layout/core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then tail -n 20 build/layout/magic.log; rm -f $@; exit 1; fi
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.magic.log 2>&1
+	@if grep -q '^Error' build/layout/$*.magic.log || [ ! -s $@ ]; then tail -n 20 build/layout/$*.magic.log; rm -f $@; exit 1; fi
 
-layout: netlists $(CORE_GDS)
-	signoff extract $(CORE_CONFIG) core || echo "layout: no extracted netlist, the lvs check below says why"
-	signoff run $(CORE_CONFIG) --only drc,lvs -v -j $(LAYOUT_JOBS) | tee build/layout/checks.log
-	@grep -q '^PASS  drc' build/layout/checks.log && grep -q '^PASS  lvs' build/layout/checks.log
+# each drawn cell: extraction, then DRC and LVS in its own configuration
+layout: netlists $(DRAWN_GDS)
+	@set -e; for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || echo "layout: no extracted netlist of $$cell, the lvs check below says why"; \
+	  signoff run signoff/$$cell.toml --only drc,lvs -v -j $(LAYOUT_JOBS) | tee build/layout/$$cell.checks.log; \
+	  grep -q '^PASS  drc' build/layout/$$cell.checks.log && grep -q '^PASS  lvs' build/layout/$$cell.checks.log \
+	    || { echo "layout: $$cell fails DRC or LVS"; exit 1; }; \
+	done
 
-# doc/plots/core_layout.png from the GDS, through KLayout's Python module
+# doc/plots/CELL_layout.png from each GDS, through KLayout's Python module
 define PLOT_LAYOUT
 import sys
 import klayout.lay as lay
@@ -34,10 +36,15 @@ view.set_config("grid-visible", "false")
 view.load_layout(sys.argv[1], True)
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[2], 1100, 480)
+view.save_image(sys.argv[2], int(sys.argv[3]), int(sys.argv[4]))
 endef
 export PLOT_LAYOUT
 
-layout-plot: $(CORE_GDS)
+# image size in pixels (width height); cells not named here get 600 x 600
+PLOT_SIZE_core := 1100 480
+PLOT_SIZE_colsel := 600 280
+PLOT_SIZE_lvlsh := 900 520
+
+layout-plot: $(DRAWN_GDS)
 	@mkdir -p doc/plots
-	$(PLOT_PYTHON) -c "$$PLOT_LAYOUT" $(CORE_GDS) doc/plots/core_layout.png
+	$(foreach cell,$(DRAWN),$(PLOT_PYTHON) -c "$$PLOT_LAYOUT" build/layout/$(cell).gds doc/plots/$(cell)_layout.png $(or $(PLOT_SIZE_$(cell)),600 600) &&) true

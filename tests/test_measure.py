@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from lavra import measure
-from lavra.raw import RawError, read_traces
+from lavra.raw import RawError, read_columns, read_traces
 
 
 def test_inl_of_known_quadratic():
@@ -208,3 +208,77 @@ def test_missing_trace_and_file_fail(tmp_path):
         read_traces(f, ["v(nowhere)"])
     with pytest.raises(RawError):
         read_traces(tmp_path / "none.raw", ["v(out)"])
+
+
+def test_clamp_knee_of_known_corner():
+    # depth rises 0.5 V per unit of light up to k = 1.3, then 0.02 V per unit: the lines meet at
+    # 1.3 with the depth 0.65 there; between the samples 1.26 and 1.38 the chord gives 0.6373
+    k = 0.65 * 1.09 ** np.arange(13)
+    depth = np.where(k < 1.3, 0.5 * k, 0.65 + 0.02 * (k - 1.3))
+    k_knee, d_knee = measure.clamp_knee(k, depth)
+    assert k_knee == pytest.approx(1.3, rel=1e-6)
+    below, above = k[k < 1.3][-1], k[k > 1.3][0]
+    chord = 0.5 * below + (0.65 + 0.02 * (above - 1.3) - 0.5 * below) * (1.3 - below) / (above - below)
+    assert d_knee == pytest.approx(chord, rel=1e-6)
+    assert d_knee < 0.65
+
+
+def test_clamp_knee_takes_the_rounded_curve_below_the_lines():
+    k = 0.65 * 1.09 ** np.arange(13)
+    sharp = np.where(k < 1.3, 0.5 * k, 0.65 + 0.02 * (k - 1.3))
+    rounded = sharp - 0.03 * np.exp(-((k - 1.3) / 0.1) ** 2)
+    k_knee, d_knee = measure.clamp_knee(k, rounded)
+    assert k_knee == pytest.approx(1.3, abs=0.01)
+    assert d_knee < 0.65 - 0.01
+
+
+@pytest.mark.parametrize("case", ["no_clamp", "falling_x", "knee_outside", "too_short"])
+def test_clamp_knee_refuses_curves_without_a_clamp(case):
+    k = 0.65 * 1.09 ** np.arange(13)
+    depth = np.where(k < 1.3, 0.5 * k, 0.65 + 0.02 * (k - 1.3))
+    if case == "no_clamp":
+        depth = 0.5 * k
+    elif case == "falling_x":
+        k = k[::-1]
+    elif case == "knee_outside":
+        depth = np.where(k < 0.75, 0.5 * k, 0.375 + 0.02 * (k - 0.75))
+    else:
+        k, depth = k[:5], depth[:5]
+    with pytest.raises(ValueError):
+        measure.clamp_knee(k, depth)
+
+
+def _binary_raw(path, t, traces):
+    """A binary real ngspice raw file with the axis t and the named traces."""
+    names = ["time"] + list(traces)
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(t)}", "Variables:"]
+    head += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
+    data = np.column_stack([t] + [traces[n] for n in traces]).astype("<f8")
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
+
+
+def test_raw_columns_of_a_known_binary_file(tmp_path):
+    f = tmp_path / "ok.raw"
+    t = np.array([0.0, 1e-9, 2e-9])
+    _binary_raw(f, t, {"v(a)": np.array([0.1, 0.2, 0.3]), "v(n.x1#bi)": np.array([9.0, 9.0, 9.0]),
+                       "v(b)": np.array([3.0, 2.0, 1.0])})
+    got = read_columns(f, lambda n: "#" not in n)
+    assert sorted(got) == ["axis", "v(a)", "v(b)"]
+    assert got["axis"] == pytest.approx(t)
+    assert got["v(a)"] == pytest.approx([0.1, 0.2, 0.3])
+    assert got["v(b)"] == pytest.approx([3.0, 2.0, 1.0])
+
+
+def test_raw_columns_refuse_truncated_garbled_and_missing(tmp_path):
+    f = tmp_path / "cut.raw"
+    _binary_raw(f, np.array([0.0, 1e-9, 2e-9]), {"v(a)": np.array([0.1, 0.2, 0.3])})
+    f.write_bytes(f.read_bytes()[:-5])
+    with pytest.raises(RawError):
+        read_columns(f, lambda n: True)
+    g = tmp_path / "garbled.raw"
+    g.write_bytes(b"Title: x\nFlags: real\nNo. Variables: banana\nBinary:\n\x00\x01")
+    with pytest.raises(RawError):
+        read_columns(g, lambda n: True)
+    with pytest.raises(RawError):
+        read_columns(tmp_path / "none.raw", lambda n: True)

@@ -16,13 +16,13 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=COL}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=Mrst_pd
 l=0.6u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Mrst_pd (M1) 0.6/0.6: long L, leak far below i_bot; off at VAB, the PD clamp} 60 -360 0 0 0.2 0.2 {}
+T {Mrst_pd (M1) 1/0.6: off at VAB, the PD clamp; W for 20 uA with PD above -0.1 V at ss_hot} 60 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VRST}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=DRST}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=PD}
@@ -88,3 +88,12 @@ C {lab_pin.sym} 620 -130 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 -100 0 0 {name=l20 lab=RSEL}
 C {lab_pin.sym} 620 -70 0 1 {name=l21 lab=sfd}
 C {lab_pin.sym} 620 -100 0 1 {name=l22 lab=VSS}
+C {sg13g2_pr/dantenna.sym} 600 300 0 0 {name=Dpd
+model=dantenna
+l=18.5u
+w=18.5u
+spiceprefix=X
+}
+T {Dpd: the photodiode, n+ on p-substrate; 342 um2 sets C_pd for the span at the clamp (F13)} 660 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 270 0 1 {name=l23 lab=PD}
+C {lab_pin.sym} 600 330 0 1 {name=l24 lab=VSS}
