@@ -12,8 +12,11 @@ XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 
 # transistor benches of the rows (typ apart)
 BENCHES    := inl settle spread droop leak lag pm power lvlsh
 JOBS       ?= $(shell nproc)
+# drawn cells, each with layout/CELL.tcl and signoff/CELL.toml
+DRAWN      := core colsel pixel
+DRAWN_GDS  := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists typ corners mc layout model datasheet test pytest signoff clean
+.PHONY: all netlists pydeps typ corners mc layout model datasheet test pytest signoff clean
 
 all: netlists rtl
 
@@ -26,28 +29,33 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $*: a symbol is missing"; rm -f $@; exit 1; }
 
+# the Python packages that the benches' post scripts and the tests import, installed when missing
+pydeps:
+	@$(PYTHON) -c "import numpy, spicelib, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # whole channel at typical, through the sequencer
-typ: netlists rtl build/layout/core.gds
+typ: pydeps netlists rtl $(DRAWN_GDS)
 	signoff sim $(CONFIG) typ --corner tt --out build/signoff/typ
 	@grep -E '^(read|wrong_reads|hold_span_v|hold_errors|gain)' build/signoff/typ/spec/typ/tt/post.log
 
 # every transistor bench at its corners
-corners: netlists rtl build/layout/core.gds
+corners: pydeps netlists rtl $(DRAWN_GDS)
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners
 	@cat build/signoff/corners/spec/table.md
 
 # mismatch, 20 samples at typical (one command: signoff sim empties its folder)
-mc: netlists build/layout/core.gds
+mc: pydeps netlists $(DRAWN_GDS)
 	signoff sim $(CONFIG) inl settle offset --corner tt --samples 20 -j $(JOBS) --out build/signoff/mc
 	@cat build/signoff/mc/spec/table.md
 
 # read-chain model at every corner
-model: netlists build/layout/core.gds
+model: pydeps netlists $(DRAWN_GDS)
 	signoff sim $(CONFIG) model -j $(JOBS) --out build/signoff/model
 	@cat build/signoff/model/spec/table.md
 
 # doc/datasheet.md and doc/plots, from the last signoff run and make mc (each made if missing)
-datasheet: | build/signoff/lavra-scan/report.json build/signoff/mc/spec/values.csv
+datasheet: pydeps | build/signoff/lavra-scan/report.json build/signoff/mc/spec/values.csv
 	$(PYTHON) -m lavra.datasheet
 
 build/signoff/lavra-scan/report.json:
@@ -56,14 +64,14 @@ build/signoff/lavra-scan/report.json:
 build/signoff/mc/spec/values.csv:
 	$(MAKE) mc
 
-pytest:
+pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # drawn core, then the channel
-signoff: netlists rtl build/layout/core.gds
+signoff: pydeps netlists rtl $(DRAWN_GDS)
 	@echo "signoff/pending (items not met or not built yet):"; \
 	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none"; fi
-	signoff run signoff/core.toml -j $(JOBS)
+	@set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml -j $(JOBS); done
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: pytest signoff

@@ -195,3 +195,29 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - Harmless to data (the flush follows rst_n); the supply order goes in the datasheet.
      - doc/datasheet.md, "Power-up and supply order": VDDD before or with VDD, rst_n low until
        both are up, with the figures of this finding.
+   * - F13
+     - The span row overstated the pixel's span: the PD reaches its clamp 0.655 V below dark at
+       ss_cold, and the 0.910 V printed came from the over-lit pixel draining hold through the
+       open SMP.
+     - high
+     - The photodiode is drawn in the cell as the kit's dantenna at 342 um2, so C_pd and the
+       share ratio rise; i_bot 75 nA. Hold sits 0.712 V below dark at the clamp at ss_cold
+       (schematic pixel, span bench, 2026-12-23) and 0.713 V at ss_hot with the extracted pixel.
+     - span bench at every corner: a light ladder through a flushed frame, the knee of hold
+       against light (lavra.measure.clamp_knee, known-answer tests); row span, at least 0.7 V,
+       with the margin over 0.6 V printed.
+   * - F14
+     - The clamp held only to a few microamps: PD -0.03 V at 19 uA at ss_hot.
+     - high
+     - Mrst_pd 1/0.6 (was 0.6/0.6). At 20 uA the PD stays at 0.049 V or above and hold at
+       0.064 V or above at every corner (span bench, 2026-12-23). The pixel survives 20 uA of
+       photocurrent with no junction forward-biased.
+     - span bench's over-light pixel, row overlight (at least -0.1 V); the spread bench reads
+       that pixel and then a dark one, row overlight_read (at most 150 ns; 76.1 ns at ss_hot).
+   * - F15
+     - The read chain's noise is 54 % over its plan budget; dr has 0.83 dB of margin.
+     - medium
+     - Not in this change: it is the next piece of work (noise by schematic device, the
+       follower, sink, select and buffer resized). dr is 66.83 dB at ff_hot_lv with the drawn
+       photodiode (model bench, 2026-12-23), unchanged.
+     - model bench, rows dr and dr_stretch (missed, printed).

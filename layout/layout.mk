@@ -43,8 +43,34 @@ export PLOT_LAYOUT
 # image size in pixels (width height); cells not named here get 600 x 600
 PLOT_SIZE_core := 1100 480
 PLOT_SIZE_colsel := 600 280
-PLOT_SIZE_lvlsh := 900 520
+PLOT_SIZE_lvlsh := 1000 580
+PLOT_SIZE_pixel := 400 656
+
+# doc/plots/pixel_strip.png: four pixels abutted at the row pitch, as in the column
+define PLOT_STRIP
+import sys
+import klayout.db as db
+import klayout.lay as lay
+layout = db.Layout()
+layout.read(sys.argv[1])
+pixel = layout.top_cell()
+strip = layout.create_cell("pixel_strip")
+pitch = round(float(sys.argv[3]) / layout.dbu)
+for row in range(4):
+    strip.insert(db.CellInstArray(pixel.cell_index(), db.Trans(0, row * pitch)))
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.show_layout(layout, False)
+view.select_cell(strip.cell_index(), 0)
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], 260, 1700)
+endef
+export PLOT_STRIP
+PIXEL_PITCH = $(shell sed -n 's/^set height //p' layout/pixel.tcl)
 
 layout-plot: $(DRAWN_GDS)
 	@mkdir -p doc/plots
 	$(foreach cell,$(DRAWN),$(PLOT_PYTHON) -c "$$PLOT_LAYOUT" build/layout/$(cell).gds doc/plots/$(cell)_layout.png $(or $(PLOT_SIZE_$(cell)),600 600) &&) true
+	$(PLOT_PYTHON) -c "$$PLOT_STRIP" build/layout/pixel.gds doc/plots/pixel_strip.png $(PIXEL_PITCH)

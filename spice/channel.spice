@@ -42,8 +42,7 @@ Xidle12 VDD VSS VSS VDD VIDLE bus colsel
 Xidle13 VDD VSS VSS VDD VIDLE bus colsel
 Xidle14 VDD VSS VSS VDD VIDLE bus colsel
 Xidle15 VDD VSS VSS VDD VIDLE bus colsel
-* bus wire, 16 columns at 20 um of Metal2; ideal, it goes when the column select row is drawn
-Cbus bus VSS 50f
+* the bus is each column select's own drawn Metal3 segment, so sixteen selects make it
 * core: column sink on col, unity-gain buffer from bus
 Xcore VDD VSS IBIAS col bus OUT OUT core
 .ends channel

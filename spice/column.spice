@@ -17,6 +17,4 @@ Xpix12 VDD VRST PD12 DRST CRST SMP RSEL12 COL VSS pixel
 Xpix13 VDD VRST PD13 DRST CRST SMP RSEL13 COL VSS pixel
 Xpix14 VDD VRST PD14 DRST CRST SMP RSEL14 COL VSS pixel
 Xpix15 VDD VRST PD15 DRST CRST SMP RSEL15 COL VSS pixel
-* column wire, 16 rows at 20 um, Metal2 at ~0.15 fF/um; ideal, it goes when the pixel is drawn
-Cwire COL VSS 50f
 .ends column

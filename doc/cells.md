@@ -11,7 +11,7 @@ shifter's input inverters, which run on VDDD.
 |---|---|
 | VDD | 3.0-3.6 V, the follower's drain through the row select |
 | VRST | reset drain of PD and hold, VAB during the flush and VDD for the soft reset |
-| PD | photodiode node (the bench's photodiode model sits outside the cell) |
+| PD | photodiode node; the bench's model outside the cell carries only the light current |
 | DRST, CRST, SMP | diode reset, hold reset, sample (DRST's off level is VAB) |
 | RSEL | row select |
 | COL | the column line |
@@ -21,9 +21,17 @@ The photodiode is reset by Mrst_pd, integrates, and SMP then shares its charge o
 capacitor Csh, which Mrst_h has reset just before. The follower Msf reads hold onto COL whenever
 RSEL is high, as often as the host asks.
 
-- Mrst_pd 0.6/0.6. Its off level VAB clamps an over-lit PD near VAB - Vth, so the PD never
-  forward-biases (the anti-blooming clamp). The long L keeps its subthreshold leak far below the
-  span-bottom photocurrent.
+- Dpd is the photodiode, the kit's dantenna (n+ on p-substrate) at 18.5 x 18.5 um, since the
+  kit has no photodiode device. Its junction is C_pd, so the charge-sharing ratio
+  C_pd / (C_pd + C_h) is set by its drawn area. 342 um2 puts hold 0.712 V below dark where the PD
+  first reaches its clamp at ss_cold (span bench, 2026-12-23); the old bench-model junction
+  (about 200 fF at 1 V) gave 0.640 V there (F13). The bench's photodiode model now carries the
+  light current alone, so the junction is counted once, in the sheet, the layout and the
+  extraction. The span-bottom photocurrent i_bot rose from 62 to 75 nA with the larger C_pd.
+- Mrst_pd 1/0.6. Its off level VAB clamps an over-lit PD near VAB - Vth (the anti-blooming
+  clamp). W = 1 um carries 20 uA with the PD above -0.1 V at ss_hot (lowest PD 0.049 V there,
+  span bench); at 0.6 um the PD fell to -0.08 V at ss_hot and the dantenna began to conduct
+  (F14). The long L keeps its subthreshold leak far below the span-bottom photocurrent.
 - Mrst_h 0.3/0.5 puts the least junction area on hold (leakage, droop). It flushes 250 fF to VAB
   in 80 ns, and the soft reset to VDD then starts from there every frame.
 - Msmp 0.3/2. The long L keeps the off-state leak of hold into an over-lit PD at or below 1 pA at
@@ -37,6 +45,72 @@ RSEL is high, as often as the host asks.
   not off COL. An unselected follower keeps its source on the driven COL. With the select on the
   source side, the floating source relaxed by 0.4 V in 100 us and moved hold 1.7 mV through Cgs
   (review of the first cut, F1). With the source on COL the droop is below 0.01 mV.
+
+### Layout
+
+The pixel is drawn by layout/pixel.tcl in a cell of 20.6 x 33.6 um, the column pitch by the row
+pitch (doc/plots/pixel_layout.png; four abutted rows in doc/plots/pixel_strip.png). The
+photodiode fills the lower 19.5 um. It is the kit's dantenna at 18.5 x 18.5 um (342 um2), so the
+fill factor is 49 % of the 692 um2 cell. The generator covers the whole diode with contacts and
+metal, and the script removes them again because metal shades the diode. What is left is one
+contact with a small pad in the upper right corner, which carries the PD label. The junction is
+counted once. Dpd is the same dantenna in the sheet, the layout and the extracted netlist, and
+the bench's photodiode model adds only the light current.
+
+VDD, VRST and COL run from edge to edge on Metal2 (VDD over the left side of the p+ ring, VRST
+over its right side, COL beside it). VSS is the ring's Metal1. The row lines DRST, CRST, SMP and
+RSEL cross the cell on Metal3 and end on both edges, so the drivers can sit on either side. The
+hold capacitor's Metal5 bottom plate covers the follower and the row select, which have free room
+to their right and above for a follower of about 5/2 um. The plate is tied to VSS through the
+diode ring's upper side. The switches on PD (Mrst_pd and Msmp) sit in the strip right of the
+plate, so PD keeps its wiring short and away from hold's. A 1 x 4 strip and a 2 x 2 array of
+abutted pixels are DRC clean.
+
+The diode's own p+ ring forms the lower half of a p+ ring on VSS round the whole pixel. Its top
+side meets the bottom side of the next pixel, so abutted pixels share it. Msmp and Mrst_h, the
+only devices with a diffusion on hold, sit inside a second ring, an n-well stripe with its n+
+tap on VDD. Electrons generated deep in the substrate under the photodiode, or under a
+neighbouring pixel, diffuse sideways. Near the hold diffusions they meet the ring's n-well
+junction first, which collects them into VDD before they can discharge hold. ngspice has no
+carrier diffusion in the substrate, so this collection cannot be simulated. The ring's electrical
+cost is in the extraction instead. Its junction hangs on VDD, not on hold, and hold's 0.9 fF to
+VDD, a supply, includes its coupling to the ring.
+
+The hold node of the extracted cell (Magic 8.3.629, C only, `signoff extract
+signoff/pixel.toml pixel`, 2026-12-23) is made up as follows.
+
+| Part of C_h | Value | Source |
+|---|---|---|
+| MIM, 12.9 x 12.9 um | 251.7 fF (226.7-276.6 fF, min to max) | 166.4 um2 at 1.5 fF/um2 and 51.6 um at 40 aF/um |
+| Follower gate, Msf 2/1 | about 9.3 fF | W L at 4.65 fF/um2 |
+| Junctions, hold sides of Msmp and Mrst_h | about 0.24 fF | 0.20 um2 and 2.6 um extracted, the kit's hv NMOS junction at 0 V |
+| Wiring | 7.0 fF | extracted capacitors on hold |
+| Total | about 268 fF at typical | |
+
+Most of the wiring capacitance goes to VSS (4.9 fF) and VDD (0.9 fF). The coupling from hold
+to the moving nodes is listed below. PD matters most because it keeps falling, by up to about
+2 V at the span bottom, through the whole 100 us hold. Almost all of its 0.21 fF runs between
+the capacitor and the diode's upper edge, 0.84 um away. With the capacitor 2 um higher it falls
+to 0.14 fF. It sets the droop_pixel row at 1.56 mV at ff_hot (0.92 mV at ss_hot, 1.12 mV at
+ff_hot_lv, limit 2 mV), against 0.001 mV on the schematic. In a column, the diode of the pixel
+above couples to hold in the same way (0.20 fF in an extracted pair of pixels). The single cell
+that the row judges cannot see this, so a pixel at the span bottom under a bright pixel droops
+about twice as much.
+
+| Coupling from hold to | Extracted |
+|---|---|
+| PD | 0.21 fF |
+| COL | 0.16 fF |
+| DRST | 0.02 fF |
+| CRST | 0.29 fF |
+| SMP | 0.29 fF |
+| RSEL | 0.11 fF |
+| VRST | 0.05 fF |
+
+PD carries 5.4 fF of extracted wiring beyond the dantenna (3.1 fF to VSS, 0.8 fF each to VDD and
+VRST, 0.4 fF to DRST), beside the diode's own 322 fF at 0 V and the junctions of Mrst_pd and
+Msmp. COL carries 7.2 fF a pixel, 115 fF for the sixteen, of which 3.1 fF a pixel is to the
+VRST line beside it.
 
 ## column (spice/column.spice)
 
@@ -71,6 +145,28 @@ on with CSEL at VDD and CSELB at VSS. The NMOS body is on VSS and the PMOS body 
   off-state leak is 14 pA at ff_hot with 1.9 V across, below 1 uV on BUS.
 - Turn-off injects about 0.5-1 fC onto COL and 1.3-2.3 fC onto BUS, after the host's sample
   instant.
+
+The select is drawn by layout/colsel.tcl in a cell of 20 x 9 um, the column pitch, so sixteen
+abutted copies make the output bus. BUS crosses the cell on Metal3 at mid height. COL comes down
+from the top edge on Metal2, and CSEL and CSELB come up from the bottom edge on Metal2. The VSS
+rail (Metal1 on a p+ substrate tap) runs along the bottom edge and the VDD rail (Metal1 on the
+n-well tap) along the top. The well and the ThickGateOx marker run edge to edge, so abutted
+cells share them. Msw_n and Msw_p sit on one centre line, and their COL and BUS strips are joined
+on Metal2 between them.
+
+The extracted cell (C only, Magic 8.3.629) and the on-resistance from `signoff run
+signoff/colsel.toml` (2026-12-23) are below. Ron is the worst over COL from 0.1 to 2.0 V, and
+at every corner it lies near the top of that range. The limit of 10 kOhm gives 2 ns with the bus
+and the buffer's input (about 0.2 pF).
+
+| Figure | Value |
+|---|---|
+| BUS to VSS, one cell's segment | 1.23 fF (19.6 fF for the sixteen) |
+| BUS to VDD, CSEL and CSELB, one cell | 0.76 fF |
+| COL to VSS, VDD and the select lines | 0.67 fF |
+| COL to BUS, across the switch | 0.62 fF |
+| Ron, worst corner (ss_hot, COL 1.98 V) | 5.70 kOhm |
+| Ron, best corner (ff_hot, COL 2.0 V) | 2.45 kOhm |
 
 ## amp
 

@@ -152,3 +152,31 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
   sweep. Cause: the fifteen unselected pixels' nodes are held only by subthreshold currents.
   There are no latches in the deck, so the transient operating point is sound. Each block runs in
   its own deck so that a sweep solves only its own circuit (51 s fell to 20 s a corner).
+
+## Pixel: span at the clamp and over-light
+
+- **The span at the clamp had 40 mV of margin.** span bench, ss_cold, 2026-12-23: the PD first
+  reached its clamp at 1.09 x i_bot with hold 0.640 V below dark (0.650 V at ss_hot), against the
+  plan's 0.7 V. Cause: the charge-sharing ratio C_pd / (C_pd + C_h) was 0.41 with the bench
+  model's 200 fF junction. Fix: the photodiode is drawn in the cell as the kit's dantenna at
+  342 um2, which raises the ratio; the span at the clamp is 0.712 V at ss_cold. The span-bottom
+  photocurrent rose from 62 to 75 nA with it.
+- **An over-lit PD went below ground at 20 uA.** span bench, ss_hot: the PD fell to -0.08 V with
+  Mrst_pd at 0.6/0.6, so the junction was close to forward bias. Fix: Mrst_pd 1/0.6; the lowest PD
+  is 0.049 V at ss_hot.
+- **The over-lit read settles more slowly.** settle bench, ss_hot, schematic pixel, 2026-12-23:
+  the read of the pixel lit at 10 x i_bot took 136.3 ns (65.6 ns before), inside the 150 ns limit
+  but past the plan's 120 ns for the over-range read (F11). Cause: a larger share ratio and
+  i_bot put the over-lit hold lower, and the benches' compressed integration adds
+  I_ph x 200 ns / C of drain through the open SMP (F13), so OUT lands nearer the buffer's floor.
+  Not mended yet; it stays open.
+
+## Stress bench
+
+- **The first stress post ran out of memory.** stress bench, ff_hot: the raw file holds every
+  node of the channel with the PSP models' inner nodes, 3170 traces and 171 MB, and spicelib
+  loads all of them. Fix: lavra.raw.read_columns maps the binary file and copies only the
+  circuit's nodes.
+- **pd_min read the power-up.** span bench, tt: the over-lit PD sat at -0.59 V while the
+  supplies ramped, before any driver was up. The minimum is now taken from the first frame on;
+  the power-up itself is the datasheet's supply-order section (F12).
