@@ -24,18 +24,26 @@ reads that value as often as the host asks within one integration period.
 ```
 
 pixel (xschem/pixel.sch): diode reset, hold reset, sample pass transistor, source follower and
-row select on the follower's drain, all sg13_hv_nmos; 250 fF cap_cmim hold. The reset is
+row select on the follower's drain, all sg13_hv_nmos; 250 fF cap_cmim hold; the photodiode is
+the kit's n+/p-substrate dantenna at 342 um2, drawn in the cell, and the bench supplies only its
+light current. The pixel is drawn in Magic (layout/pixel.tcl, 20.6 x 33.6 um, fill factor
+49 %) with the hold node's diffusions inside an n-well ring on VDD and a p+ ring on VSS around
+it, and sixteen pixels abut into the column. The reset is
 flushed: the reset drain VRST is pulled to VAB at the start of every reset, then returns to VDD
 for a soft reset that starts from the same level every frame, so nothing of the last frame
 remains. lvlsh: lv input inverters on VDDD, hv latch with current-limited PMOS, hv output
 inverters whose low rail is VLO (VAB for DRST, the anti-blooming clamp, and for VRST). colsel:
-hv transmission gate. core: amp (hv PMOS input pair, Miller Cc with rppd Rz) + colsrc (one hv
+hv transmission gate, drawn (layout/colsel.tcl, 20 x 9 um) with its own Metal3 segment of the
+output bus, so sixteen selects make the bus. core: amp (hv PMOS input pair, Miller Cc with rppd Rz) + colsrc (one hv
 NMOS sink, 5 uA) + the bias diode; it is drawn in Magic (layout/core.tcl) and simulated
 extracted. spice/column.spice and spice/channel.spice are the levels above the cells;
 rtl/sequencer.sv the sequencer (ready and valid for the host, one pending request, flush for
 VRST).
 
 ![core layout](doc/plots/core_layout.png)
+
+![pixel layout](doc/plots/pixel_layout.png) ![four abutted pixels](doc/plots/pixel_strip.png)
+![column select layout](doc/plots/colsel_layout.png)
 
 ## Channel ports (spice/channel.spice)
 
@@ -51,7 +59,7 @@ VRST).
 | L_RSEL0..L_RSEL15 | in | VDDD | row selects |
 | L_CSEL | in | VDDD | column select |
 | PD0..PD15 | analog | 0-VDD | photodiode nodes (the photodiodes are outside the channel) |
-| OUT | out | 0.45-1.9 V | buffer output, 5 pF load |
+| OUT | out | about 0.02-1.9 V | buffer output, 5 pF load; the span reads 0.45-1.9 V, an over-lit pixel lands near the floor (0.02 V at 20 uA, ss_hot) |
 
 ## Results
 
@@ -134,11 +142,11 @@ typ at tt, 2026-12-23), because the sample transistor shares charge in subthresh
     make typ        # the whole channel at typical through the sequencer: reads 5, 2, 5, 5, 5, then every row
     make corners    # every transistor bench at every corner
     make mc         # 20 mismatch samples at typical: inl, settle and the untrimmed offsets
-    make layout     # draws the core (build/layout/core.gds), extracts it, prints DRC and LVS
+    make layout     # draws core, pixel and colsel (build/layout/), extracts each, prints DRC and LVS
     make model      # the read-chain model at every corner: dr_db, inl_gap_pct, the noise estimate
     make flow       # the sequencer through the OpenROAD flow: slack at slow and fast, route violations
     make datasheet  # doc/datasheet.md and its plots, from the last signoff run and make mc
-    make test       # pytest, then signoff run on signoff/core.toml and signoff/lavra-scan.toml
+    make test       # pytest, then signoff run on core.toml, colsel.toml, pixel.toml and lavra-scan.toml
 
 `make datasheet` runs `make signoff` and `make mc` first where their reports are missing, so on a
 clean clone it takes about as long as both.
@@ -150,7 +158,7 @@ ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng), xschem, Icarus Veril
 the OpenROAD flow scripts under $FLOW_HOME (the sequencer's flow), Python 3 with the packages of
 requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and
 `signoff`, the project's sign-off tool: only a last line SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed stands in signoff/pending. `.ci/run` installs what it can
+OPEN means that everything that failed stands in signoff/pending. Every make target that runs Python installs requirements.txt first when a package is missing. `.ci/run` installs what it can
 and runs `make test`.
 
 ## Where things are
@@ -158,14 +166,14 @@ and runs `make test`.
 | Folder | What |
 |---|---|
 | xschem/ | leaf cells pixel, lvlsh, colsel, amp, colsrc, core (.sch + .sym), the schematic source |
-| layout/ | core.tcl (the readout core in Magic), layout.mk |
+| layout/ | core.tcl, pixel.tcl, colsel.tcl (the drawn cells in Magic), layout.mk |
 | spice/ | column.spice, channel.spice (hand-written levels), sequencer.spice (d_cosim wrapper) |
 | rtl/ | sequencer.sv, its testbench (rtl/tb/) and rtl.mk |
 | flow/ | the sequencer's OpenROAD flow: config.mk, constraint.sdc, run.sh, timing.tcl, figures.py, flow.mk |
 | benches/ | one ngspice deck a bench; benches/model/ the model's block decks; photodiode.spice (bench model), conditions, frames, fixture includes |
 | lavra/ | Python: raw reading (spicelib), INL, settling and edge measures, post scripts, the typ host, the model, the datasheet and its plots |
 | tests/ | pytest with known answers; tests/cases/ the inputs written here (an RC noise deck, flow reports, datasheet reports); tests/faults/*.patch (deliberate test bugs). No test uses a file taken from elsewhere, so there is no tests/fixtures/ |
-| signoff/ | lavra-scan.toml, core.toml, the locked limits copies, pending |
+| signoff/ | lavra-scan.toml, core.toml, pixel.toml, colsel.toml (one configuration a drawn cell), corners.toml (the corners for colsel), the locked limits copies, pending |
 | doc/ | datasheet.md (generated), design_review.rst (every finding and its test), benches.md (how each bench measures), cells.md (sizing reasons and ports), failures.md, corners.md, headroom.md, plan-changes.md, plots/ |
 
 Netlists and runs go to build/, never committed.
