@@ -7,7 +7,6 @@ span: the pixel's hold span where its photodiode reaches the clamp, and its over
 * light ladder, 9 % steps from 0.65 x i_bot; over-light at 20 uA
 .param i_sat=20u
 .param k_step=1.09
-.csparam i_bot={i_bot}
 .csparam k_step={k_step}
 .csparam t_f1={t_f1}
 .csparam t_end_int={t_f2+240n}

@@ -221,3 +221,26 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
        follower, sink, select and buffer resized). dr is 66.83 dB at ff_hot_lv with the drawn
        photodiode (model bench, 2026-12-23), unchanged.
      - model bench, rows dr and dr_stretch (missed, printed).
+   * - F16
+     - The level shifters' latch nodes leave the rails on every edge: down to -0.53 V, and 4.13 V
+       across a device at ss with VDD 3.6 V.
+     - high
+     - Not in this change. The first-cut driver gives 0.425 V below VSS and 4.03 V across a
+       device at ff_hot (stress bench, 2026-12-23). A mended driver is drafted but not
+       committed.
+     - stress bench at ff_hot and at ss_cold with vdd 3.6 V, rows stress_rail and stress_device
+       (pending).
+   * - F17
+     - The supply reaches 3.6 V while the kit gives the thick-oxide devices 3.3 V of gate-source
+       at most.
+     - medium
+     - No limit changes. The stress bench lists every device above 3.3 V in its log; the
+       datasheet's list is not written yet (pending).
+     - stress bench log, vgs_over_3v3.
+   * - G1-G3
+     - The noise split, the offset frame and the follower's gate in the hold capacitance.
+     - medium
+     - The next piece of work (read noise to 70 dB and the read modes). The hold capacitance of the
+       drawn pixel is split in doc/cells.md (MIM 252 fF typical, follower gate about 9 fF,
+       junctions 0.24 fF, wiring 7 fF), from its extraction.
+     - model bench; the drawn pixel's extraction.

@@ -63,6 +63,8 @@ VRST).
 
 ## Results
 
+The table below is still that of the channel before the pixel was mended and drawn (F13, F14). The clean-clone run of 7ce5e5a, which has the drawn pixel and column select, ended SIGNOFF FAIL on the typ time-out, a fault no longer caught and the stress rows. Those items now stand in signoff/pending, and the table has not been redone from that run. Figures measured since then are in doc/failures.md and doc/design_review.rst, each with its bench and corner.
+
 From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
 run by `.ci/run` on a clean clone with an empty HOME at commit 2a7bba3, 2026-12-23: 19 min 3 s
 on 8 cores, with ../shared beside the clone (the lock check passed in both). pytest passed 47 of
