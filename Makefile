@@ -13,7 +13,7 @@ XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 
 BENCHES    := inl settle spread droop leak lag pm power lvlsh
 JOBS       ?= $(shell nproc)
 # drawn cells, each with layout/CELL.tcl and signoff/CELL.toml
-DRAWN      := core colsel pixel
+DRAWN      := core colsel lvlsh pixel column
 DRAWN_GDS  := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists pydeps typ corners mc layout model datasheet test pytest signoff clean

@@ -6,8 +6,9 @@ lag: image lag after a bright frame, and dark-level drift over 30 frames
 .param n_frame=30
 .csparam t_f1={t_f1}
 .csparam t_per={t_per}
+.csparam t_f1_hold={t_f1+470n}
 .csparam n_frame={n_frame}
-.csparam t_stop={t_f1+n_frame*t_per}
+.csparam t_stop={t_f1+(n_frame+1)*t_per}
 
 * supplies ramped from 0 V
 Vdd vdd 0 pwl(0 0 20n {vdd})
@@ -50,12 +51,14 @@ Ilit_o pd_o 0 pwl(0 0 {t_on} 0 {t_on+1n} {i_over} {t_off} {i_over} {t_off+1n} 0)
 set num_threads=1
 tran 2n $&t_stop 0 5n uic
 
-* holds 30 ns after each SMP, preset to -1 so a failed measure stops the bench
+* holds 30 ns after each SMP, preset to -1 so a failed measure stops the bench. The drift
+* skips the priming frame, whose dark current runs only from the power-up reset (0.5 us,
+* not 4.4 us), so 30 frames of equal integration follow it.
 let n = $&n_frame
 let hb = vector(n)
 let k = 0
 while k < n
-  let tk = t_f1 + k*t_per + 470n
+  let tk = t_f1 + (k + 1)*t_per + 470n
   let h = -1
   meas tran h find v(xb.hold) at=$&tk > /dev/null
   if h < 0
@@ -86,6 +89,13 @@ let lag = lag_a
 if lag_o > lag_a
   let lag = lag_o
 end
+let hp = -1
+meas tran hp find v(xb.hold) at=$&t_f1_hold > /dev/null
+if hp < 0
+  echo "ERROR: lag: no hold of the dark pixel in the priming frame"
+  quit 2
+end
+let dark_short = 1000*(hp - hb[0])
 let drift = 1000*(vecmax(hb) - vecmin(hb))
 let dark_first = hb[0]
 let dark_last = hb[n - 1]
@@ -95,6 +105,7 @@ echo "bright_signal_mv = $&bright_mv"
 echo "lag_4x_mv = $&lag_a"
 echo "lag_overlit_mv = $&lag_o"
 echo "lag_mv = $&lag"
+echo "priming_minus_first_mv = $&dark_short"
 echo "drift_mv = $&drift"
 .endc
 .end

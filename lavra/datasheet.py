@@ -582,13 +582,16 @@ POWER_UP = """\
 VDDD must come up before VDD or together with it, and rst_n must stay low until both supplies
 are up.
 
-The level shifters' input stage runs on VDDD. While VDD is up and VDDD is not, their hv latches
-have no defined input. In the review of the first cut (finding F12), VDD was ramped over 1 us
-and VDDD from 0.5 to 1.5 us with every logic input low. SMP, CRST, RSEL and CSEL then rose to
-0.66-0.93 V and DRST to 2.3-3.1 V until VDDD was up, and all fell to their off levels after.
-This does no harm to data, because the sequencer leaves reset with a flush of both resets before
-it takes any frame, so whatever charge the glitches moved is erased. These figures were taken on
-the first cut's drivers."""
+The level shifters' input stage runs on VDDD. While VDD is up and VDDD is not, the NANDs that
+drive the latch's pull-downs are unpowered, so both pull-downs are off and the long PMOS
+pull-ups take both latch nodes to VDD. Both outputs of every driver then sit at VDD: the pixels'
+resets and sample switches are on, every row and the column are selected, and VRST is at VDD.
+The powerup bench (benches/powerup.spice, `signoff sim signoff/lvlsh.toml powerup`, extracted
+driver, every corner) ramps VDD over 1 us and VDDD from 0.5 to 1.5 us with IN low. OUT reaches
+2.91-3.22 V (VDD less 0.1 V at most) before VDDD is up, and every output is at its off level
+once both supplies are. No data is lost, because the sequencer leaves reset with a flush of both resets before it takes
+any frame. The first cut's drivers only rose to 0.66-0.93 V there (review of the first cut,
+F12)."""
 
 
 def changes_lines(facts):

@@ -297,6 +297,7 @@ def main():
     print(f"share_ratio = {share_ratio(c_pd, c_hold):.4f}")
     for name, value in terms.items():
         print(f"{name}_uv = {value * 1e6:.2f}")
+    print(f"ktc_uv = {total_rms(*terms.values()) * 1e6:.2f}")
     print(f"read_noise_uv = {read_hold * 1e6:.2f}")
     print(f"noise_uv = {noise * 1e6:.2f}")
 

@@ -9,6 +9,7 @@ from lavra import measure
 from lavra.raw import read_traces
 
 SPAN_V = 0.6  # the specification's hold span
+HOLD = "xch.xcol.xpix{}.hold"  # a pixel's hold node in the channel benches
 
 
 def _run_dir():
@@ -65,18 +66,27 @@ def settle(run):
         raise ValueError(f"settle: expected 6 reads, found {len(rises)} CSEL rises and {len(falls)} falls")
     worst = 0.0
     names = ["first", "dark_to_sat", "sat_to_dark", "in_span_a", "in_span_b", "after_idle"]
+    finals = {}
     for name, t_on, t_off in zip(names, rises, falls):
         keep = (t >= t_on) & (t <= t_off - 1e-9)
         final = measure.value_at(t, out, t_off - 1e-9)
         ts = measure.settling_time(t[keep], out[keep], t_on, BAND_V, final=final)
         print(f"settle_{name}_ns = {ts * 1e9:.2f}")
+        finals[name] = final
         worst = max(worst, ts)
+
+    # OUT at the end of each pixel's first read: dark, mid-span, span bottom and over-lit
+    print(f"out_dark_v = {finals['first']:.5f}")
+    print(f"out_mid_v = {finals['in_span_a']:.5f}")
+    print(f"out_bottom_v = {finals['in_span_b']:.5f}")
+    print(f"out_overlit_v = {finals['dark_to_sat']:.5f}")
     print(f"settle_ns = {worst * 1e9:.2f}")
 
 
 def spread(run):
     """Ten reads of one pixel, each taken at the host's sample instant (CSEL + 199 ns)."""
-    tr = read_traces(run / "spread.raw", ["v(out)", "v(l_csel)"])
+    tr = read_traces(run / "spread.raw", ["v(out)", "v(l_csel)", "v(l_smp)", f"v({HOLD.format(2)})",
+                                          f"v({HOLD.format(3)})"])
     t, out, csel = tr["axis"], tr["v(out)"], tr["v(l_csel)"]
     rises = measure.rising_edges(t, csel, 0.5 * csel.max())
     if len(rises) != 11:
@@ -93,6 +103,17 @@ def spread(run):
     print(f"overlit_read_v = {measure.value_at(t, out, rises[0] + 199e-9):.4f}")
     print(f"settle_after_overlight_ns = {ts * 1e9:.2f}")
     print(f"first_minus_last_mv = {(reads[0] - reads[-1]) * 1e3:.4f}")
+
+    # a read lifts every other hold through its follower's gate; RSEL falls 21 ns after CSEL
+    hold2, hold3, smp = tr[f"v({HOLD.format(2)})"], tr[f"v({HOLD.format(3)})"], tr["v(l_smp)"]
+    rest = measure.value_at(t, hold3, rises[0] - 110e-9)
+    lifted = measure.value_at(t, hold3, rises[1] + 199e-9)
+    print(f"read_lift_mv = {(lifted - rest) * 1e3:.4f}")
+    back = measure.value_at(t, hold3, falls[-1] + 91e-9)
+    print(f"lift_residual_mv = {(back - rest) * 1e3:.4f}")
+    smp_fall = measure.falling_edges(t, smp, 0.5 * smp.max())[-1]
+    pedestal = measure.value_at(t, hold2, smp_fall + 20e-9) - measure.value_at(t, hold2, smp_fall - 2e-9)
+    print(f"smp_pedestal_mv = {pedestal * 1e3:.4f}")
     print(f"spread_mv = {measure.spread(reads) * 1e3:.4f}")
 
 

@@ -17,6 +17,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.magic.log 2>&1
 	@if grep -q '^Error' build/layout/$*.magic.log || [ ! -s $@ ]; then tail -n 20 build/layout/$*.magic.log; rm -f $@; exit 1; fi
 
+# the column places the pixel's GDS as it stands
+build/layout/column.gds: build/layout/pixel.gds
+
 # each drawn cell: extraction, then DRC and LVS in its own configuration
 layout: netlists $(DRAWN_GDS)
 	@set -e; for cell in $(DRAWN); do \
@@ -44,7 +47,8 @@ export PLOT_LAYOUT
 PLOT_SIZE_core := 1100 480
 PLOT_SIZE_colsel := 600 280
 PLOT_SIZE_lvlsh := 1000 580
-PLOT_SIZE_pixel := 400 656
+PLOT_SIZE_pixel := 400 672
+PLOT_SIZE_column := 60 1600
 
 # doc/plots/pixel_strip.png: four pixels abutted at the row pitch, as in the column
 define PLOT_STRIP

@@ -57,8 +57,11 @@ proc port_label {name index layer x1 y1 x2 y2} {
 }
 
 # pitch
+# The row pitch sets how far hold's TopMetal1 tab sits from this diode and the next pixel's,
+# and with it most of hold's coupling to the diodes: 0.015 fF in all at 34.6 um, 0.024 fF at
+# 33.6 um.
 set width 20.6
-set height 33.6
+set height 34.6
 
 # ---------------------------------------------------------------- photodiode
 # The generator draws the diode with its p+ ring, whose left, bottom and right sides are
@@ -150,16 +153,30 @@ sg13g2::guard_ring_draw hvnsc hvnsd
 
 # ---------------------------------------------------------------- follower and row select
 # Msel | Msf from VDD to COL. The follower has free room to its right, above and below, so it
-# can grow to about 5/2.
+# can grow to about 5/2. Its gate is contacted from below only, away from the next diode.
 set follower_y 29.1
 set sel_x 1.6
 set sf_x 3.405
 device sg13_hv_nmos sel $sel_x $follower_y w 2 l 0.45 nf 1
-device sg13_hv_nmos sf $sf_x $follower_y w 2 l 1 nf 1
+device sg13_hv_nmos sf $sf_x $follower_y w 2 l 1 nf 1 topc 0
 
 # ---------------------------------------------------------------- hold capacitor
-# bottom plate on VSS, over the follower and the ring's left side, clear of the diode
-device cap_cmim csh 7.35 26.3 w 12.9 l 12.9
+# Bottom plate on VSS, over the follower and the ring's left side, clear of the diode.
+# The generator covers the whole top plate with TopVia1 and TopMetal1, and the edges of that
+# sheet would couple 0.2 fF onto hold from the diode 1 um below. The top plate keeps a single
+# TopVia1 at its right edge instead, midway between this diode and the next pixel's, and the
+# bottom plate shields the rest of it.
+set plate_y 26.3
+set hold_pad_y [expr {($height + 19.52) / 2}]
+device cap_cmim csh 7.35 $plate_y w 12.9 l 12.9
+set plate [instance list celldef csh]
+load $plate
+box values -6.25 -6.25 6.25 6.25
+erase mimcc
+paint mimcap
+set contact_y [expr {$hold_pad_y - $plate_y}]
+box values 5.05 [expr {$contact_y - 0.6}] 6.25 [expr {$contact_y + 0.6}]
+paint mimcc
 load $top
 
 # ---------------------------------------------------------------- row lines (metal 3)
@@ -186,7 +203,7 @@ rect m2 [expr {$sel_x - 0.14}] [expr {$follower_y - 1.7}] [expr {$sel_x + 0.14}]
 
 # ---------------------------------------------------------------- hold
 # The two hold diffusions are joined on metal 1 left of Msmp's gate contact. Metal 2 then
-# takes hold left to the follower's gate and up, away from the PD wiring, to the top plate.
+# takes hold left to the follower's gate, and up to the stack under the top plate's tab.
 set hold_x 13.6
 set hold_via_y [expr {$smp_y + 0.55}]
 rect m1 [expr {$hold_x - 0.2}] [expr {$smp_y - 0.105}] [expr {$smp_x - 1.04}] [expr {$smp_y + 0.105}]
@@ -198,16 +215,18 @@ via via1 $hold_x $hold_via_y
 hwire m2 [expr {$sf_x - 0.15}] $hold_x $hold_via_y 0.3
 vwire m2 $sf_x $hold_via_y [expr {$follower_y - 1.22}] 0.3
 
-# top plate: metal 4 to a metal 5 island beside the bottom plate, TopVia1, TopMetal1 tab
-set hold_pad_y 27.2
-set island_x 15.2
+# top plate: a stack to a metal 5 island beside the bottom plate, TopVia1, and the shortest
+# TopMetal1 tab, whose edges face both diodes 7.2 um away
+set island_x 15.11
 vwire m2 $hold_x $hold_via_y $hold_pad_y 0.3
-stack $hold_x $hold_pad_y 2 4
-hwire m4 [expr {$hold_x - 0.2}] [expr {$island_x + 0.2}] $hold_pad_y 0.4
-via via4 $island_x $hold_pad_y
+hwire m2 $hold_x $island_x $hold_pad_y 0.3
+stack $island_x $hold_pad_y 2 5
 rect m5 [expr {$island_x - 0.5}] [expr {$hold_pad_y - 0.5}] [expr {$island_x + 0.5}] [expr {$hold_pad_y + 0.5}]
 rect via5 [expr {$island_x - 0.31}] [expr {$hold_pad_y - 0.31}] [expr {$island_x + 0.31}] [expr {$hold_pad_y + 0.31}]
-rect m6 12.6 [expr {$hold_pad_y - 1.0}] [expr {$island_x + 0.73}] [expr {$hold_pad_y + 1.0}]
+rect m6 12.4 [expr {$hold_pad_y - 0.82}] [expr {$island_x + 0.73}] [expr {$hold_pad_y + 0.82}]
+
+# SMP's metal 1 across Msmp's channel screens the hold contact from the PD contact facing it
+vwire m1 $smp_x [expr {$smp_y - 0.3}] [expr {$smp_y + 0.3}] 0.2
 
 # ---------------------------------------------------------------- PD
 # from the diode's contact up the right strip to Mrst_pd and Msmp, on metal 2 over both rings
@@ -251,7 +270,7 @@ port_label VSS 9 m1 0 10.0 0.3 10.6
 
 # One ThickGateOx marker over the transistors. It keeps 0.28 um clear of the diode and the p+
 # rings (TGO.b), because Magic reads an n+ diode under ThickGateOx as no dantenna.
-property MASKHINTS_THKOX "0.57 19.8 18.95 32.97"
+property MASKHINTS_THKOX "0.57 19.8 18.95 [expr {$height - 0.63}]"
 
 select top cell
 file mkdir [file dirname $gds]

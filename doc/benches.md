@@ -206,7 +206,7 @@ lag measures image lag one frame after a bright frame, and the dark level's drif
 frame drivers (lvlsh cells for VRST, DRST, CRST and SMP, with VLO at VAB for VRST and DRST). Each
 driver line carries 150 fF for the line's other 13 pixels and its wire, as the lvlsh bench loads a
 driver. The supplies ramp from 0 V in 20 ns as at power-up. PWL and pulse sources at VDDD make the
-sequencer's signals, the power-up flush and then a frame every t_int + 880 ns, 30 frames in all.
+sequencer's signals, the power-up flush and then a frame every t_int + 880 ns, 31 frames in all.
 The pixels are unselected, with COL at 0 V as the column sink leaves it between reads. Pixel B
 stays dark. Pixels A and O are lit only in the integration before the second frame, A at 4 x i_bot
 and O at i_over, and are dark after it.
@@ -214,8 +214,10 @@ and O at i_over, and are dark after it.
 Holds are taken 30 ns after each frame's SMP falls. lag_4x_mv and lag_overlit_mv are the
 differences between A's and O's holds and B's at the third frame, one frame after the bright one,
 and lag_mv is the larger. bright_signal_mv is B's hold at the third frame less A's at the second,
-the bright frame's signal. drift_mv is max - min of B's hold over the 30 frames, and
-hold_dark_first_v and hold_dark_last_v are its first and last values. A failed measure stops the
+the bright frame's signal. drift_mv is max - min of B's hold over the 30 frames after the
+priming frame, and hold_dark_first_v and hold_dark_last_v are its first and last values. The
+priming frame is left out because its dark current runs only from the power-up reset, 0.5 us
+instead of 4.4 us, and priming_minus_first_mv prints how much higher its hold sits. A failed measure stops the
 bench. The time step is at most 5 ns, because a 10 ns ceiling ended in 'timestep too small' in a
 driver's latch at ff_hot (Design failures, Benches).
 

@@ -121,15 +121,123 @@ PD0..15, and all drive COL. Each pixel is its own instance, so each draws its ow
 ## lvlsh
 
 Twenty-one level shifters drive the pixel gates, the reset drain and the column select from the
-sequencer's VDDD outputs (ports VDD, VDDD, VSS, VLO, IN, OUT, OUTB). Two lv inverters on VDDD
-drive an hv latch with current-limited PMOS pull-ups, then hv output inverters whose low rail is
-VLO (VAB for DRST and VRST, VSS for the others).
+sequencer's VDDD outputs. IN passes an lv inverter and two cross-coupled lv NANDs on VDDD, whose
+outputs gate_a and gate_b drive the pull-downs Mpd_a and Mpd_b of an hv latch with long-L PMOS
+pull-ups. Each latch node drives a small hv inverter (Mdrv, Mdrvb), and these drive the output
+inverters, whose low rail is VLO.
 
-- Mpu 0.3/1.5 (minimum W, long L) gives 15-17 uA at Vsg 3.0 V at ss_cold. L is not longer because
-  the pull-up alone charges the latch node (about 20 fF) on the slow edge.
-- Mpd 4/0.45 has about 0.26 V of overdrive and flips the latch at VDDD 0.85 V at ss_cold in 8 ns.
-- Mout_p is at minimum L, because a wider device would only load the slow latch node.
-- Mout_n has its body on VSS. VLO is VAB (1.2 V) for the DRST and VRST drivers.
+| Port | Function |
+|---|---|
+| VDD | 3.0-3.6 V, the latch, the Mdrv inverters and the outputs |
+| VDDD | 1.08-1.32 V, the input inverter and the NANDs (lv devices, n-well on VDDD) |
+| VSS | ground and every NMOS body |
+| VLO | low rail of the output inverters: VSS, or VAB for the DRST and VRST drivers |
+| IN | logic input at VDDD |
+| OUT | VLO..VDD, high while IN is high |
+| OUTB | the complement of OUT |
+
+### Keeping the nodes within the rails (F16)
+
+Two things pushed the first cut's latch nodes 0.3-0.5 V below VSS, and the circuit answers each.
+
+A chain of two inverters always releases one pull-down before it turns on the other on one of
+the two edges. The released node, still low, then floats while the other latch node falls by
+VDD in about half a nanosecond, and the cross-coupled PMOS's gate-drain (channel) capacitance
+pulls it below VSS. The NANDs are cross-coupled, so a pull-down's gate falls only after the other
+gate has risen (make before break). Mlimit, a long lv NMOS with its gate on VDDD, is the only
+path to VSS for both NAND stacks, so a pull-down's gate falls over about 1 ns and the low node is
+held until the other node is down. Slower inverters alone did not do it (doc/failures.md).
+
+In the channel, DRST's rising edge opens sixteen reset devices while the VRST driver is still
+switching, and the over-lit photodiodes near 0.4 V pull the VRST line down. The first cut's
+output devices carried that pull into the latch node through their gate-drain capacitance
+(-0.34 V at ss, 3.6 V, with the NANDs already in). Behind the Mdrv inverters the latch sees only
+their gates. The outputs then needed sizing of their own: an output that drives nothing (the VRST
+driver's OUT, the DRST driver's OUTB) is kicked past its rail by out_gate's edge through Mout's
+gate-drain capacitance, most of all with VLO at VAB, where Mout_n conducts only once out_gate is
+above VAB + Vth. Weak Mdrv against large Mout gates keeps that kick below 0.1 V.
+
+### Sizes
+
+- Minv_p/Minv_n 0.6/0.13 and 0.3/0.13 drive two lv gates.
+- The NAND pull-ups Mga_p*/Mgb_p* are 0.15/0.25, minimum W, and turn a pull-down on in about
+  0.5 ns. A faster edge lifts the high latch node over VDD through Mpd's Cgd. Their L, and that of
+  the pull-down switches Mga_n*/Mgb_n* (0.3/0.25), is 0.25 um so that the four stacked gate
+  contacts keep their metal 1 space in the drawing.
+- Mlimit 0.15/1 sinks 13-17 uA over the corners. Long switching NMOS in its place kicked the NAND
+  outputs 0.15-0.2 V past the lv rails through their large gate area.
+- Mpu 0.3/1.5 gives 17 uA at ss_cold, so that Mpd (4/0.45, 110 uA at Vgs 1.08 V) wins by about
+  6.5 times. The latch still flips at VDDD 0.85 V at ss_cold, in 7.5 ns.
+- Mdrv_p/Mdrvb_p 0.5/0.8 and Mdrv_n/Mdrvb_n 0.3/0.6, against Mout_p/Moutb_p 5/0.4 and
+  Mout_n/Moutb_n 2.5/0.45. Mout_p holds the line at VDD while out_gate rises, and the large Mout
+  gates slow out_gate's edge.
+
+No path conducts at rest. The rest current is leakage, 0.02-0.1 nA at the slow corners, 0.23 nA
+at tt and 4-5.6 nA at the fast ones.
+
+### Figures
+
+The lvlsh bench drives X1 (VLO at VSS) and X2 (VLO at VAB) into 150 fF, and a pair X3/X4 wired
+as the VRST and DRST drivers of a row of sixteen over-lit photodiodes. excursion_v is the
+farthest any node of the four goes past its rails (VSS and VDDD for lv nodes, VSS and VDD for
+hv nodes), and vmax_dev_v the largest voltage between two terminals of one device, over both
+edges. The target for vmax_dev_v is VDD + 0.1 V.
+
+Extracted cell alone (C only, Magic 8.3.629), `signoff run signoff/lvlsh.toml -j 2`, and the
+crossing at ss, -20 C, 3.6 V, VDDD 1.08 V from `signoff sim signoff/lvlsh.toml lvlsh --corner
+ss_cold --at vdd=3.6`:
+
+| Corner | delay_ns (worst of 8) | excursion_v | vmax_dev_v | VDD + 0.1 |
+|---|---|---|---|---|
+| tt | 3.39 | 0.084 | 3.384 | 3.4 |
+| ss_cold | 4.20 | 0.107 | 3.082 | 3.1 |
+| ss_hot | 5.22 | 0.090 | 3.079 | 3.1 |
+| ff_hot | 3.33 | 0.074 | 3.671 | 3.7 |
+| ff_hot_lv | 3.95 | 0.067 | 3.071 | 3.1 |
+| ss, -20 C, 3.6 V | 3.97 | 0.106 | 3.690 | 3.7 |
+
+The schematic (`signoff sim signoff/lavra-scan.toml lvlsh`) is faster by 0.8-1.5 ns and otherwise
+close: delay 2.5-3.7 ns, excursion 0.066-0.084 V, vmax_dev within VDD + 0.085 V at every corner
+and at the 3.6 V crossing. The largest excursions of the extracted cell are gate_a and gate_b,
+0.1 V over VDDD while a pull-down's gate is released; on the hv side, out_gate and outb_gate
+come closest to the target, because their tracks couple 0.95 fF and they switch against each
+other. The first cut in the same bench reached 0.39-0.50 V of excursion and 4.10 V across a
+device at ss, 3.6 V.
+
+### Gate voltage above 3.3 V (F17)
+
+The kit's process specification gives the thick-oxide devices a VGS maximum of 3.3 V and no
+lifetime above it. At VDD 3.6 V these devices see more than 3.3 V between gate and source, at
+every driver (3.61-3.67 V in the bench at ss_cold and ff_hot):
+
+| Device | Why its gate swings VSS..VDD |
+|---|---|
+| Mpu_a, Mpu_b | the latch PMOS, gate on the other latch node |
+| Mdrv_p, Mdrv_n, Mdrvb_p, Mdrvb_n | inverters on the latch nodes |
+| Mout_p, Moutb_p | gate on out_gate, source on VDD |
+| Mout_n, Moutb_n | only with VLO at VSS (19 of the 21 drivers); with VLO at VAB they see 2.4 V |
+
+The lv devices stay at VDDD + 0.1 V and Mpd at 1.4 V. Keeping the others at 3.3 V is not cheap.
+The lines must swing rail to rail, since the pixel switches they drive need VSS and VDD, so each
+output device would need its gate swing cut by 0.3 V at one end: two extra rails that follow VDD
+(VSS + 0.3 V and VDD - 0.3 V) or a stacked, cascoded output with a mid-rail bias, a bias
+generator and about twice the hv devices in each of 21 drivers, for the top 0.3 V of the supply
+range. The latch PMOS would need a low latch level of 0.3 V, which leaves Mpd and Mout_n at a
+gate voltage where they leak. The pixel's own switches see the same full-swing gates.
+
+### Drawing
+
+layout/lvlsh.tcl draws the cell in 24.6 x 14.2 um (349 um2) with the kit's generators: the lv
+devices on the left in their own n-well on VDDD, the hv devices on the right under one
+ThickGateOx marker with their n-well on VDD, 4 um apart. IN enters on Metal3 on the left, OUT,
+OUTB and VLO leave on Metal3 on the right. VSS runs along the bottom edge on Metal1 and 2 over a
+p+ substrate tap, VDDD and VDD along the top edge over their n-well taps, so that a flipped copy
+shares its rails with its neighbour. NMOS gates contact upward and PMOS gates downward into
+the channel between the rows, drains and sources leave on Metal2 stubs to Metal3 tracks, and
+Metal4 trunks join a net's tracks. The extracted latch nodes and pull-down gates carry about
+6 fF of wiring each, which adds 1-1.5 ns to the delay.
+
+![lvlsh layout](plots/lvlsh_layout.png)
 
 ## colsel
 
