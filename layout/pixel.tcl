@@ -166,16 +166,20 @@ device sg13_hv_nmos sf $sf_x $follower_y w 2 l 1 nf 1 topc 0
 # sheet would couple 0.2 fF onto hold from the diode 1 um below. The top plate keeps a single
 # TopVia1 at its right edge instead, midway between this diode and the next pixel's, and the
 # bottom plate shields the rest of it.
-set plate_y 26.3
+# The plate's lower right corner stays put (x 13.8, y 19.85), so the tab and the VSS stack
+# land on it whatever its size.
+set cap_side 12.9
+set plate_y [expr {19.85 + $cap_side / 2}]
 set hold_pad_y [expr {($height + 19.52) / 2}]
-device cap_cmim csh 7.35 $plate_y w 12.9 l 12.9
+set plate_edge [expr {$cap_side / 2 - 0.2}]
+device cap_cmim csh [expr {13.8 - $cap_side / 2}] $plate_y w $cap_side l $cap_side
 set plate [instance list celldef csh]
 load $plate
-box values -6.25 -6.25 6.25 6.25
+box values -$plate_edge -$plate_edge $plate_edge $plate_edge
 erase mimcc
 paint mimcap
 set contact_y [expr {$hold_pad_y - $plate_y}]
-box values 5.05 [expr {$contact_y - 0.6}] 6.25 [expr {$contact_y + 0.6}]
+box values [expr {$plate_edge - 1.2}] [expr {$contact_y - 0.6}] $plate_edge [expr {$contact_y + 0.6}]
 paint mimcc
 load $top
 
@@ -254,7 +258,7 @@ hwire m3 [expr {$sf_x + 0.49}] [expr {$col_x + 0.2}] $follower_y 0.4
 via via2 $col_x $follower_y
 
 # VSS to the bottom plate, from the diode ring's top side
-stack 3.0 19.37 1 5
+stack [expr {15.9 - $cap_side}] 19.37 1 5
 
 # ---------------------------------------------------------------- ports
 set top_end [expr {$height - 0.6}]
