@@ -10,8 +10,10 @@ gds readonly true
 gds read build/layout/pixel.gds
 
 set script [open layout/pixel.tcl]
-regexp -line {^set height (\S+)} [read $script] -> height
+set text [read $script]
 close $script
+regexp -line {^set height (\S+)} $text -> height
+regexp -line {^set vdd_line_y (\S+)} $text -> vdd_line_y
 
 # each port's labelled rectangle in the pixel (findlabel moves the box, so one must exist)
 load pixel
@@ -43,19 +45,44 @@ for {set row 0} {$row < $rows} {incr row} {
 set column_top [expr {$rows * $height}]
 
 # ---------------------------------------------------------------- straps
-# DRST, CRST and SMP are shared by every row, so a Metal4 strap joins each row's Metal3 line.
-# They run right of the diodes, over the VRST and COL lines. The strap nearest the diodes
-# couples about 0.35 fF onto each PD, so it carries CRST: CRST rises and falls while every
-# diode floats, before the sample, and its two kicks cancel.
-set strap_x {CRST 19.35 DRST 19.86 SMP 20.37}
-foreach {name x} $strap_x {
+# DRST, CRST and SMP are shared by every row, so a strap joins each row's Metal3 line. They run
+# right of the diodes over VRST and VDD, away from COL on the pixel's left side. The strap nearest
+# the diodes couples about 0.35 fF onto each PD, so it carries CRST: CRST rises and falls while
+# every diode floats, before the sample, and its two kicks cancel.
+# DRST runs on Metal5 over a VDD strap between CRST and SMP, because beside SMP on Metal4 it
+# coupled 140 fF into it, and its fall to VAB kicked SMP 0.3 V below ground.
+set strap_x {CRST 19.31 SMP 20.17 DRST 19.74}
+set strap_layer {CRST m4 SMP m4 DRST m5}
+set strap_width 0.22
+set pad_half 0.35
+
+proc line_y {name row} {
+    global place height
     lassign $place($name) x1 y1 x2 y2
-    set line_y [expr {($y1 + $y2) / 2.0}]
-    rect m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $column_top
+    return [expr {($y1 + $y2) / 2.0 + $row * $height}]
+}
+
+foreach {name x} $strap_x {
+    set layer [dict get $strap_layer $name]
+    rect $layer [expr {$x - $strap_width / 2}] 0 [expr {$x + $strap_width / 2}] $column_top
     for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$line_y + $row * $height}]
+        set y [line_y $name $row]
         rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$layer eq "m5"} {
+            rect m4 [expr {$x - $strap_width / 2}] [expr {$y - $pad_half}] [expr {$x + $strap_width / 2}] [expr {$y + $pad_half}]
+            rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
     }
+}
+
+# VDD strap, cut round each row's DRST via and tied to the pixel's VDD line in every row
+set shield_x [dict get $strap_x DRST]
+for {set row 0} {$row < $rows} {incr row} {
+    set bottom [expr {[line_y DRST $row] + $pad_half + 0.21}]
+    set top [expr {$row < $rows - 1 ? [line_y DRST [expr {$row + 1}]] - $pad_half - 0.21 : $column_top}]
+    rect m4 [expr {$shield_x - $strap_width / 2}] $bottom [expr {$shield_x + $strap_width / 2}] $top
+    set y [expr {$vdd_line_y + $row * $height}]
+    rect via3 [expr {$shield_x - 0.1}] [expr {$y - 0.1}] [expr {$shield_x + 0.1}] [expr {$y + 0.1}]
 }
 
 # ---------------------------------------------------------------- ports
@@ -66,8 +93,8 @@ port_label VRST 2 m2 $place(VRST) $top_row
 port_label VSS 3 m1 $place(VSS)
 set strap_index {DRST 4 CRST 5 SMP 6}
 foreach {name x} $strap_x {
-    set edge [list [expr {$x - 0.15}] [expr {$column_top - 0.6}] [expr {$x + 0.15}] $column_top]
-    port_label $name [dict get $strap_index $name] m4 $edge
+    set edge [list [expr {$x - $strap_width / 2}] [expr {$column_top - 0.6}] [expr {$x + $strap_width / 2}] $column_top]
+    port_label $name [dict get $strap_index $name] [dict get $strap_layer $name] $edge
 }
 for {set row 0} {$row < $rows} {incr row} {
     port_label RSEL$row [expr {7 + $row}] m3 $place(RSEL) [expr {$row * $height}]

@@ -103,14 +103,16 @@ rect m1 0 0 19.52 0.3
 rect m1 0 $ring_top 19.52 $height
 
 # ---------------------------------------------------------------- columns
-# VDD over the left ring, VRST over the right ring, COL beside it. VRST is kept narrow and
-# COL 0.48 um from it, because that pair sets most of the column line's load.
-set vdd_x 0.25
+# COL over the left ring, VRST over the right ring and VDD beside it. COL is kept on the far
+# side of the pixel from VRST and the column's straps, because the flushed reset's edge on VRST
+# would otherwise kick it below ground. VDD, static, then lies between this VRST and the next
+# column's COL.
+set col_x 0.25
 set vrst_x 19.37
-set col_x 20.2
-vwire m2 $vdd_x 0 $height 0.4
+set vdd_x 20.2
+vwire m2 $col_x 0 $height 0.3
 vwire m2 $vrst_x 0 $height 0.3
-vwire m2 $col_x 0 $height 0.4
+vwire m2 $vdd_x 0 $height 0.4
 
 # ---------------------------------------------------------------- diode reset
 # The capacitor's plate covers 14.1 of the 19.5 um above the diode. The switches on PD take the
@@ -243,18 +245,29 @@ hwire m2 [expr {$smp_x + 1.09}] $pd_x $smp_y 0.24
 hwire m2 [expr {$rpd_x + 0.39}] $vrst_x $rpd_y 0.24
 hwire m2 [expr {$rsth_x + 0.34}] $vrst_x $rsth_y 0.24
 
-# VDD: the ring's left side and Msel's drain
-set ring_vdd_y 23.3
-hwire m2 $vdd_x [expr {$ring_x1 + 0.2}] $ring_vdd_y 0.3
-via via1 $ring_x1 $ring_vdd_y
-hwire m2 $vdd_x [expr {$sel_x - 0.4}] $follower_y 0.3
+# VDD crosses VRST on metal 3: to the ring's right side, and along a line above COL's to
+# Msel's drain. That line also screens COL's metal 3 from RSEL.
+set ring_vdd_y 22.75
+set vdd_line_y 29.8
+set sel_drain_x [expr {$sel_x - 0.415}]
+stack $ring_x2 $ring_vdd_y 1 3
+hwire m3 $ring_x2 $vdd_x $ring_vdd_y 0.3
+via via2 $vdd_x $ring_vdd_y
+hwire m3 [expr {$sel_drain_x - 0.2}] [expr {$vdd_x + 0.2}] $vdd_line_y 0.4
+rect via2 [expr {$sel_drain_x - 0.1}] [expr {$vdd_line_y - 0.1}] [expr {$sel_drain_x + 0.1}] [expr {$vdd_line_y + 0.1}]
+via via2 $vdd_x $vdd_line_y
+
+# The ring's left side feeds a metal 2 line under hold's wiring, which screens it from the diode.
+set screen_y 23.3
+hwire m2 [expr {$col_x + 0.4}] [expr {$ring_x1 + 0.2}] $screen_y 0.3
+via via1 $ring_x1 $screen_y
 
 # Msel to Msf (sfd), on metal 1
 rect m1 [expr {$sel_x + 0.265}] [expr {$follower_y - 0.5}] [expr {$sf_x - 0.54}] [expr {$follower_y + 0.5}]
 
 # COL from the follower's source
 via via2 [expr {$sf_x + 0.69}] $follower_y
-hwire m3 [expr {$sf_x + 0.49}] [expr {$col_x + 0.2}] $follower_y 0.4
+hwire m3 [expr {$col_x - 0.2}] [expr {$sf_x + 0.89}] $follower_y 0.4
 via via2 $col_x $follower_y
 
 # VSS to the bottom plate, from the diode ring's top side
@@ -269,7 +282,7 @@ port_label DRST 4 m3 0 [expr {$drst_y - 0.2}] 0.6 [expr {$drst_y + 0.2}]
 port_label CRST 5 m3 0 [expr {$crst_y - 0.2}] 0.6 [expr {$crst_y + 0.2}]
 port_label SMP 6 m3 0 [expr {$smp_line_y - 0.2}] 0.6 [expr {$smp_line_y + 0.2}]
 port_label RSEL 7 m3 0 [expr {$rsel_y - 0.2}] 0.6 [expr {$rsel_y + 0.2}]
-port_label COL 8 m2 [expr {$col_x - 0.2}] $top_end [expr {$col_x + 0.2}] $height
+port_label COL 8 m2 [expr {$col_x - 0.15}] $top_end [expr {$col_x + 0.15}] $height
 port_label VSS 9 m1 0 10.0 0.3 10.6
 
 # One ThickGateOx marker over the transistors. It keeps 0.28 um clear of the diode and the p+
