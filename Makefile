@@ -6,7 +6,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON     ?= python3
 CONFIG     := signoff/lavra-scan.toml
-CELLS      := pixel lvlsh colsel amp colsrc core
+CELLS      := pixel lvlsh colsel amp colsrc core colclamp
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 # transistor benches of the rows (typ apart)

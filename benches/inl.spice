@@ -28,7 +28,7 @@ Vl_rsel15 l_rsel15 0 0
 .param t_step=200n
 .param t_sweep={t_force+400n}
 .param n_step=25
-Ebuf hbuf 0 xch.xcol.xpix0.hold 0 1
+Ebuf hbuf 0 xch.xcol.xpix0_hold 0 1
 Strack hbuf htrack ctl_track 0 sw_ideal
 Vctl_track ctl_track 0 pwl(0 1 {t_track} 1 {t_track+1n} 0)
 Ctrack htrack 0 1p
@@ -59,7 +59,7 @@ Vstair stair 0 pwl(0 0
 + {t_sweep+23*t_step+t_step} -0.575 {t_sweep+23*t_step+t_step+1n} -0.600
 + {t_sweep+25*t_step} -0.600)
 Eforce hf 0 vol='v(htrack)+v(stair)'
-Sforce xch.xcol.xpix0.hold hf ctl_force 0 sw_ideal
+Sforce xch.xcol.xpix0_hold hf ctl_force 0 sw_ideal
 Vctl_force ctl_force 0 pwl(0 0 {t_force} 0 {t_force+1n} 1)
 .model sw_ideal sw vt=0.5 vh=0.1 ron=1 roff=1e16
 * row 0, then the column select
@@ -72,12 +72,12 @@ Vl_csel l_csel 0 pwl(0 0 {t_force+100n} 0 {t_force+101n} {vddd})
 .csparam t_stop={t_sweep+n_step*t_step+10n}
 * gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15
-.save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(hf) v(xch.col)
+.save v(xch.xcol.xpix0_hold) v(xch.xcol.xpix1_hold) v(out) v(hf) v(xch.col)
 .control
 set num_threads=1
 tran 1n $&t_stop 0 10n uic
-meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas > /dev/null
-meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas > /dev/null
+meas tran dark find v(xch.xcol.xpix0_hold) at=$&t_meas > /dev/null
+meas tran lit find v(xch.xcol.xpix1_hold) at=$&t_meas > /dev/null
 let span = dark - lit
 echo "dark_v = $&dark"
 echo "hold_span_v = $&span"

@@ -20,8 +20,8 @@ Ib vdd ibias dc {ibias} pwl(0 0 20n {ibias})
 Xdrv_rsel vdd vddd 0 0 l_rsel rsel rsel_b lvlsh
 Vl_rsel l_rsel 0 pwl(0 0 {t_rd} 0 {t_rd+1n} {vddd})
 
-* column wire
-Cwire col 0 50f
+* COL wiring of the drawn column (its extraction)
+Cwire col 0 81f
 
 * one pixel, dark, read into the core's column sink (5 uA)
 Xpix vdd vrst pd drst crst smp rsel col 0 pixel

@@ -48,14 +48,20 @@ Vl_csel l_csel 0 pwl(0 0
 .csparam t_stop={t_r6+600n}
 * gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15
-.save v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(out) v(l_csel)
+.save v(xch.xcol.xpix0_hold) v(xch.xcol.xpix1_hold) v(xch.xcol.xpix2_hold) v(xch.xcol.xpix3_hold) v(out) v(l_csel)
 .control
 set num_threads=1
 * step ceiling 20 ns so the 100 us idle runs fast; 2 ns moved settle_ns by under 0.3 ns
 tran 1n $&t_stop 0 20n uic
-meas tran dark find v(xch.xcol.xpix0.hold) at=$&t_meas > /dev/null
-meas tran lit find v(xch.xcol.xpix1.hold) at=$&t_meas > /dev/null
+meas tran dark find v(xch.xcol.xpix0_hold) at=$&t_meas > /dev/null
+meas tran lit find v(xch.xcol.xpix1_hold) at=$&t_meas > /dev/null
+meas tran mid find v(xch.xcol.xpix2_hold) at=$&t_meas > /dev/null
+meas tran bottom find v(xch.xcol.xpix3_hold) at=$&t_meas > /dev/null
 let span = dark - lit
+echo "hold_dark_v = $&dark"
+echo "hold_mid_v = $&mid"
+echo "hold_bottom_v = $&bottom"
+echo "hold_overlit_v = $&lit"
 echo "hold_span_v = $&span"
 write settle.raw v(out) v(l_csel)
 .endc

@@ -63,10 +63,10 @@ Vl_csel l_csel 0 pwl(0 0
 .csparam t_stop={t_s10+400n}
 * gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15
-.save v(out) v(l_csel) v(l_smp) v(xch.xcol.xpix2.hold) v(xch.xcol.xpix3.hold)
+.save v(out) v(l_csel) v(l_smp) v(xch.xcol.xpix2_hold) v(xch.xcol.xpix3_hold)
 .control
 set num_threads=1
 tran 1n $&t_stop 0 5n uic
-write spread.raw v(out) v(l_csel) v(l_smp) v(xch.xcol.xpix2.hold) v(xch.xcol.xpix3.hold)
+write spread.raw v(out) v(l_csel) v(l_smp) v(xch.xcol.xpix2_hold) v(xch.xcol.xpix3_hold)
 .endc
 .end

@@ -14,17 +14,17 @@ Xseq clk rst_n frame rd a0 a1 a2 a3 l_drst l_crst l_smp
 * gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15
 .save v(out) v(valid) v(ready) v(l_csel) v(l_smp)
-+ v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(xch.xcol.xpix2.hold) v(xch.xcol.xpix3.hold)
-+ v(xch.xcol.xpix4.hold) v(xch.xcol.xpix5.hold) v(xch.xcol.xpix6.hold) v(xch.xcol.xpix7.hold)
-+ v(xch.xcol.xpix8.hold) v(xch.xcol.xpix9.hold) v(xch.xcol.xpix10.hold) v(xch.xcol.xpix11.hold)
-+ v(xch.xcol.xpix12.hold) v(xch.xcol.xpix13.hold) v(xch.xcol.xpix14.hold) v(xch.xcol.xpix15.hold)
++ v(xch.xcol.xpix0_hold) v(xch.xcol.xpix1_hold) v(xch.xcol.xpix2_hold) v(xch.xcol.xpix3_hold)
++ v(xch.xcol.xpix4_hold) v(xch.xcol.xpix5_hold) v(xch.xcol.xpix6_hold) v(xch.xcol.xpix7_hold)
++ v(xch.xcol.xpix8_hold) v(xch.xcol.xpix9_hold) v(xch.xcol.xpix10_hold) v(xch.xcol.xpix11_hold)
++ v(xch.xcol.xpix12_hold) v(xch.xcol.xpix13_hold) v(xch.xcol.xpix14_hold) v(xch.xcol.xpix15_hold)
 .control
 set num_threads=1
 tran 1n $&t_stop 0 5n uic
 write typ.raw v(out) v(valid) v(ready) v(l_csel) v(l_smp)
-+ v(xch.xcol.xpix0.hold) v(xch.xcol.xpix1.hold) v(xch.xcol.xpix2.hold) v(xch.xcol.xpix3.hold)
-+ v(xch.xcol.xpix4.hold) v(xch.xcol.xpix5.hold) v(xch.xcol.xpix6.hold) v(xch.xcol.xpix7.hold)
-+ v(xch.xcol.xpix8.hold) v(xch.xcol.xpix9.hold) v(xch.xcol.xpix10.hold) v(xch.xcol.xpix11.hold)
-+ v(xch.xcol.xpix12.hold) v(xch.xcol.xpix13.hold) v(xch.xcol.xpix14.hold) v(xch.xcol.xpix15.hold)
++ v(xch.xcol.xpix0_hold) v(xch.xcol.xpix1_hold) v(xch.xcol.xpix2_hold) v(xch.xcol.xpix3_hold)
++ v(xch.xcol.xpix4_hold) v(xch.xcol.xpix5_hold) v(xch.xcol.xpix6_hold) v(xch.xcol.xpix7_hold)
++ v(xch.xcol.xpix8_hold) v(xch.xcol.xpix9_hold) v(xch.xcol.xpix10_hold) v(xch.xcol.xpix11_hold)
++ v(xch.xcol.xpix12_hold) v(xch.xcol.xpix13_hold) v(xch.xcol.xpix14_hold) v(xch.xcol.xpix15_hold)
 .endc
 .end

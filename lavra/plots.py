@@ -170,7 +170,7 @@ def droop(run_dir, corner, out_path):
 LIGHT_CHANGED = sorted(host.PRIMING_LIGHT)
 
 def typ(run_dir, corner, out_path):
-    holds = [f"v(xch.xcol.xpix{r}.hold)" for r in range(16)]
+    holds = [f"v(xch.xcol.xpix{r}_hold)" for r in range(16)]
     tr = _traces(run_dir / "spec" / "typ" / corner / "typ.raw", ["v(out)", "v(valid)"] + holds)
     t = tr["axis"] * 1e6
     fig, (top, bottom) = _figure(2)

@@ -9,7 +9,7 @@ from lavra import measure
 from lavra.raw import read_traces
 
 SPAN_V = 0.6  # the specification's hold span
-HOLD = "xch.xcol.xpix{}.hold"  # a pixel's hold node in the channel benches
+HOLD = "xch.xcol.xpix{}_hold"  # a pixel's hold node in the extracted column
 
 
 def _run_dir():
@@ -129,10 +129,10 @@ def span(run):
     k_step = _number(run / "k_step.txt")
     t_f1, t_end_int = (float(x) for x in (run / "t_end_int.txt").read_text().split())
     t_hold = _number(run / "t_hold.txt")
-    names = [f"v(pd{r})" for r in range(16)] + [f"v(xcol.xpix{r}.hold)" for r in range(16)]
+    names = [f"v(pd{r})" for r in range(16)] + [f"v(xcol.xpix{r}_hold)" for r in range(16)]
     tr = read_traces(run / "span.raw", names)
     t = tr["axis"]
-    hold = np.array([measure.value_at(t, tr[f"v(xcol.xpix{r}.hold)"], t_hold) for r in range(16)])
+    hold = np.array([measure.value_at(t, tr[f"v(xcol.xpix{r}_hold)"], t_hold) for r in range(16)])
     pd = np.array([measure.value_at(t, tr[f"v(pd{r})"], t_end_int) for r in range(16)])
     light = 0.65 * k_step ** np.arange(SPAN_PIXELS - 1)  # pixels 1..13, in units of i_bot
     depth = hold[0] - hold[1:SPAN_PIXELS]
@@ -147,7 +147,7 @@ def span(run):
     # comes before it)
     run_on = t >= t_f1
     pd_min = float(tr["v(pd15)"][run_on].min())
-    hold_min = float(tr["v(xcol.xpix15.hold)"][run_on].min())
+    hold_min = float(tr["v(xcol.xpix15_hold)"][run_on].min())
     print(f"pd_min_v = {pd_min:.4f}")
     print(f"hold_min_v = {hold_min:.4f}")
     print(f"overlight_min_v = {min(pd_min, hold_min):.4f}")
@@ -203,12 +203,12 @@ def stress(run):
 def typ(run):
     """The whole channel through the sequencer: holds against photocurrents, reads against rows."""
     from lavra import host
-    names = ["v(out)", "v(valid)"] + [f"v(xch.xcol.xpix{r}.hold)" for r in range(16)]
+    names = ["v(out)", "v(valid)"] + [f"v({HOLD.format(r)})" for r in range(16)]
     tr = read_traces(run / "typ.raw", names)
     t = tr["axis"]
     # holds just after the sampling frame, before the first read starts
     t_hold = host.T_ACCEPT_FRAME2 + 880e-9 + 10e-9
-    hold = [measure.value_at(t, tr[f"v(xch.xcol.xpix{r}.hold)"], t_hold) for r in range(16)]
+    hold = [measure.value_at(t, tr[f"v({HOLD.format(r)})"], t_hold) for r in range(16)]
     frac = {r: host.photocurrent_fraction(r) for r in range(16)}
     in_span = sorted((r for r in range(16) if frac[r] is not None), key=lambda r: frac[r])
     hold_errors = 0
