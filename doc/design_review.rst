@@ -2,7 +2,8 @@ Design review of lavra-scan
 ===========================
 
 The plan was reviewed before any circuit existed (findings R1-R11), its host interface and span
-again before the first cut landed (S1-S2), and the first cut itself (F1-F12). Every finding
+again before the first cut landed (S1-S2), the first cut itself (F1-F12), the signed-off
+channel (F13-F17), the revised plan (G1-G3) and the drawn pixel (H1-H5). Every finding
 stands below with the case that showed it, how severe it is, what was done, and the test or run
 that covers it now. A test named "fails on the fault" means a planted patch under tests/faults/
 that signoff applies to a copy, and that row fails there. Figures name their run; "CI run" is
@@ -225,17 +226,25 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - The level shifters' latch nodes leave the rails on every edge: down to -0.53 V, and 4.13 V
        across a device at ss with VDD 3.6 V.
      - high
-     - Not in this change. The first-cut driver gives 0.425 V below VSS and 4.03 V across a
-       device at ff_hot (stress bench, 2026-12-23). A mended driver is drafted but not
-       committed.
-     - stress bench at ff_hot and at ss_cold with vdd 3.6 V, rows stress_rail and stress_device
-       (pending).
+     - The driver is mended and drawn (layout/lvlsh.tcl): cross-coupled NANDs make the latch's
+       pull-downs make before they break, a long NMOS slows their release, and small inverters
+       isolate the latch from the output devices. Extracted alone it keeps every node within
+       0.107 V of its rails and 3.69 V across a device at ss, -20 C, 3.6 V (lvlsh bench). In the
+       channel the drivers are no longer the worst nodes. What is left is COL and the followers'
+       sfd at -0.103 V (ss_cold, 3.6 V) and -0.134 V (ff_hot) while CRST's flush pulls every hold
+       down, so Msel sees 3.73 V: stress_rail met, stress_device missed by 34 mV (stress bench,
+       2026-12-23, pending with its attempts). COL's coupling to VRST and SMP's to DRST, which
+       had set the figure at 0.313-0.351 V, are removed in the column's layout.
+     - signoff/lvlsh.toml (rows lvlsh_delay and lvlsh_excursion, extracted cell); stress bench
+       at ff_hot and at ss_cold with vdd 3.6 V, rows stress_rail and stress_device.
    * - F17
      - The supply reaches 3.6 V while the kit gives the thick-oxide devices 3.3 V of gate-source
        at most.
      - medium
-     - No limit changes. The stress bench lists every device above 3.3 V in its log; the
-       datasheet's list is not written yet (pending).
+     - No limit changes. doc/cells.md names the driver's devices that see more than 3.3 V at
+       3.6 V and why a cheap cure does not exist. The stress bench lists every device terminal
+       above 3.3 V in its log (274 at ss_cold and at ff_hot with vdd 3.6 V). The generated
+       datasheet does not carry the list yet (pending).
      - stress bench log, vgs_over_3v3.
    * - G1-G3
      - The noise split, the offset frame and the follower's gate in the hold capacitance.
@@ -244,3 +253,45 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
        drawn pixel is split in doc/cells.md (MIM 252 fF typical, follower gate about 9 fF,
        junctions 0.24 fF, wiring 7 fF), from its extraction.
      - model bench; the drawn pixel's extraction.
+   * - H1
+     - Every photodiode couples onto hold in the drawn pixel (0.21 fF own, 0.195 fF from the pixel
+       above); droop_pixel 1.56 mV at ff_hot, about 3 mV under a lit neighbour.
+     - high
+     - The capacitor's top plate keeps one via under a minimum tab midway between the diodes, the
+       bottom plate on VSS shields the rest, SMP's Metal1 screens Msmp, the pitch grew to
+       34.6 um. Hold couples 0.015 fF to all diodes together (column extraction). The column is
+       drawn as one cell of sixteen pixels (layout/column.tcl) and the channel runs on it
+       extracted whole. droop_pixel 0.068 mV, droop_column 0.108 mV at ff_hot.
+     - signoff/pixel.toml (droop_pixel), signoff/column.toml (droop_column, at most 0.2 mV at
+       the three 85 C corners, a span-bottom pixel under two lit neighbours); every channel row
+       on the extracted column.
+   * - H2
+     - An over-lit read lands on the buffer's floor and settles in 137.6 ns at ss_hot.
+     - high
+     - A column clamp (xschem/colclamp.sch): a follower matched to the pixel's, gate at VDD/3,
+       enabled by CSEL. The read from dark to the over-lit pixel takes 41-67 ns at every corner
+       with OUT at 0.118-0.462 V (settle bench, 2026-12-23); the span-bottom read moves at most
+       0.29 mV. The clamp is not drawn yet (pending).
+     - settle bench at every corner (out_overlit_v printed, row settle), settle_mc, inl rows.
+   * - H3
+     - The whole-channel run stalls in the power-up at tt and ss_hot with drawn cells.
+     - high
+     - The kit's dantenna steps by its soft-breakdown current at -3 n Vt in ngspice, and the
+       clamp lifted the photodiodes slowly through that point while the supplies ramped. The
+       channel benches start the photodiodes at VAB, and the flushed reset overwrites that
+       start. typ finishes in 11-14 minutes at every corner (doc/failures.md).
+     - typ at every corner, rows function_typ, function, typ_span, typ_holds; CI wall time in
+       the README.
+   * - H4
+     - The hold-capacitor fault patched only the sheet, which the run never simulates.
+     - medium
+     - The patch sizes the capacitor in the sheet and in layout/pixel.tcl, its build redraws
+       the pixel and the column, and it is aimed at the new ktc row (the plan's kT/C budget,
+       148 uV). Model bench at ff_hot_lv: 145.5 uV unpatched, 202.7 uV patched, with c_hold
+       233.5 and 120.4 fF.
+     - fault pixel_hold_half, row ktc.
+   * - H5
+     - A pending figure was stale.
+     - low
+     - Every pending row now carries the figure of the run named in it.
+     - signoff/pending.

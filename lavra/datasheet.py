@@ -594,6 +594,48 @@ any frame. The first cut's drivers only rose to 0.66-0.93 V there (review of the
 F12)."""
 
 
+GATE_LINE = re.compile(r"^post: over 3\.3 V: (\S+) (\S+), (\d+) devices, up to ([0-9.]+) V$")
+
+
+def gate_voltage_lines(run):
+    """Devices above 3.3 V between gate and channel, from the stress bench's post logs at
+    VDD 3.6 V: one line a cell and schematic device, with the highest figure over the corners."""
+    folders = sorted((run.folder / "spec" / "stress").glob("*_vdd_3.6"))
+    if not folders:
+        raise DatasheetError(f"{run.folder}/spec/stress: no run at vdd 3.6 V")
+    found = {}
+    for folder in folders:
+        log = folder / "post.log"
+        if not log.is_file():
+            raise DatasheetError(f"{folder}: no post.log")
+        lines = [line for line in log.read_text().splitlines() if line.startswith("post: over 3.3 V")]
+        if not lines:
+            raise DatasheetError(f"{log}: no device list")
+        for line in lines:
+            match = GATE_LINE.match(line)
+            if not match:
+                raise DatasheetError(f"{log}: unreadable line {line!r}")
+            cell, device, count, volts = match.groups()
+            count, volts = int(count), float(volts)
+            old = found.get((cell, device), (0, 0.0, []))
+            found[(cell, device)] = (max(old[0], count), max(old[1], volts),
+                                     old[2] + [folder.name.replace("_vdd_3.6", "")])
+    return [[cell, device, str(count), f"{volts:.2f} V", ", ".join(sorted(set(corners)))]
+            for (cell, device), (count, volts, corners) in sorted(found.items())]
+
+
+GATE_VOLTAGE = """\
+The kit's process specification (SG13G2 Process Specification, sections 2.4-2.6) gives the
+thick-oxide devices 3.3 V at most between gate and source, and no lifetime above it. The
+specification's supply reaches 3.6 V. The stress bench runs a frame and reads through the whole
+channel at ss_cold and ff_hot with VDD 3.6 V and lists every device whose gate is more than 3.3 V
+from its source or drain. The table names them by cell and schematic device (an extracted
+device is matched to the schematic by its gate and channel nets), with how many instances in the
+channel and the highest figure, from run A. The drivers and the pixel switches must swing their
+gates from VSS to VDD, so these devices see the whole supply. Holding them at 3.3 V would need
+extra rails or cascoded outputs in every driver for the top 0.3 V of the supply range."""
+
+
 def changes_lines(facts):
     return [
         ["Hold capacitor",
@@ -861,6 +903,14 @@ def render(root, runs, commit, plot_dir, draw=None):
     text, plot_gaps = plot_section(runs, root, plot_dir, draw)
     doc.append(text)
     gaps += plot_gaps
+
+    doc.append("## Gate voltage above 3.3 V at VDD 3.6 V")
+    doc.append(GATE_VOLTAGE)
+    try:
+        doc.append(table(["Cell", "Device", "Instances", "Highest", "Corners"], gate_voltage_lines(a)))
+    except DatasheetError as exc:
+        doc.append(f"The list is not in this report: {exc}.")
+        gaps.append(f"gate voltage list: {exc}")
 
     doc.append("## Power-up and supply order")
     doc.append(POWER_UP)

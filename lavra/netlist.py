@@ -106,18 +106,19 @@ def parse(lines):
     return subckts, top
 
 
-def flatten(lines):
+def flatten(lines, parents=None):
     """Leaf devices as (name, kind, [nodes]): kit subcircuits not defined in the deck, and C, D,
-    M, Q, R, L elements. Names and nodes follow ngspice's expansion (x1.x2.node, lower case)."""
+    M, Q, R, L elements. Names and nodes follow ngspice's expansion (x1.x2.node, lower case).
+    A dict given as parents receives each instance path with its subcircuit's name."""
     subckts, top = parse(lines)
     devices = []
-    _expand(top, "", {}, subckts, devices, depth=0)
+    _expand(top, "", {}, subckts, devices, depth=0, parents=parents)
     if not devices:
         raise NetlistError("the deck has no device")
     return devices
 
 
-def _expand(body, path, portmap, subckts, devices, depth):
+def _expand(body, path, portmap, subckts, devices, depth, parents=None):
     if depth > 20:
         raise NetlistError("subcircuits nest deeper than 20 (a loop?)")
 
@@ -142,7 +143,9 @@ def _expand(body, path, portmap, subckts, devices, depth):
                 ports, inner = subckts[sub]
                 if len(ports) != len(nodes):
                     raise NetlistError(f"{full}: {len(nodes)} nodes for {sub}'s {len(ports)} ports")
-                _expand(inner, full, dict(zip(ports, nodes)), subckts, devices, depth + 1)
+                if parents is not None:
+                    parents[full] = sub
+                _expand(inner, full, dict(zip(ports, nodes)), subckts, devices, depth + 1, parents)
             else:
                 devices.append((full, sub, nodes))
         elif letter in DEVICE_LETTERS:
@@ -150,6 +153,42 @@ def _expand(body, path, portmap, subckts, devices, depth):
             if len(toks) < count + 1:
                 raise NetlistError(f"an element without its nodes: {line!r}")
             devices.append((full, letter, [node(n) for n in toks[1:count + 1]]))
+
+
+def cell_devices(lines, cell):
+    """A cell's leaf devices, flattened inside it: {name: (kind, [nodes])}, nodes with '.' as '_'
+    (as an extraction names a subcell's nets) and the cell's ports by their own names."""
+    subckts, _ = parse(lines)
+    if cell not in subckts:
+        raise NetlistError(f"no subcircuit {cell}")
+    ports, body = subckts[cell]
+    devices = []
+    _expand(body, "", {p: p for p in ports}, subckts, devices, depth=1)
+    return {name: (kind, [n.replace(".", "_") for n in nodes]) for name, kind, nodes in devices}
+
+
+def _mos_key(kind, nodes):
+    drain, gate, source = nodes[:3]
+    return kind, gate, frozenset((drain, source))
+
+
+def schematic_names(extracted, schematic, only=None):
+    """Each extracted MOS (or those named in only) named by the schematic MOS with the same
+    model, gate and channel nets (both as cell_devices gives them); several schematic devices on
+    the same nets are joined with '/'. An extracted MOS that matches none raises."""
+    by_key = {}
+    for name, (kind, nodes) in schematic.items():
+        if kind.endswith("mos"):
+            by_key.setdefault(_mos_key(kind, nodes), []).append(name)
+    names = {}
+    for name, (kind, nodes) in extracted.items():
+        if not kind.endswith("mos") or (only is not None and name not in only):
+            continue
+        found = by_key.get(_mos_key(kind, nodes))
+        if not found:
+            raise NetlistError(f"extracted {name} ({kind} on {nodes[:3]}) matches no schematic device")
+        names[name] = "/".join(sorted(found))
+    return names
 
 
 def node_vector(node):

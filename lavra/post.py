@@ -1,5 +1,6 @@
 """Post scripts of the benches: `python3 -m lavra.post BENCH` in the run folder ($SIGNOFF_DIR)."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -156,6 +157,38 @@ def span(run):
 VGS_MAX_V = 3.3  # the kit's gate-source maximum for the thick-oxide devices
 
 
+# the netlists a drawn cell was checked against; the others are build/xschem/CELL.spice
+SCHEMATIC_FILES = {"column": ["spice/column.spice", "build/xschem/pixel.spice"]}
+
+
+def _schematic_groups(run, parents, over):
+    """Devices over 3.3 V grouped by cell and schematic device ({(cell, device): [volts]}). An
+    extracted cell's devices are named by matching them to its schematic; a pixel's index in
+    the column is dropped, so the sixteen pixels make one group."""
+    from lavra import netlist
+    cells = netlist.read_deck(run / "cells.spice")
+    by_parent = {}
+    for name, vgs in over:
+        parent, _, leaf = name.rpartition(".")
+        by_parent.setdefault(parent, []).append((leaf, vgs))
+    groups = {}
+    for parent, members in by_parent.items():
+        cell = parents.get(parent, "top")
+        names = {leaf: leaf for leaf, _ in members}
+        if not any(leaf.startswith("xm") for leaf, _ in members):
+            schematic = []
+            for path in SCHEMATIC_FILES.get(cell, [f"build/xschem/{cell}.spice"]):
+                schematic += netlist.read_deck(Path(path))
+            names = netlist.schematic_names(netlist.cell_devices(cells, cell),
+                                            netlist.cell_devices(schematic, cell),
+                                            only={leaf for leaf, _ in members})
+        for leaf, vgs in members:
+            device = re.sub(r"^xpix\d+\.", "", names[leaf])
+            device = re.sub(r"(^|/)x(?=m)", r"\1", device)
+            groups.setdefault((cell, device), []).append(vgs)
+    return groups
+
+
 def stress(run):
     """Farthest node past either rail, largest voltage across a device, gate-source over 3.3 V."""
     from lavra import netlist
@@ -173,7 +206,8 @@ def stress(run):
     n_below, n_above = max(below, key=below.get), max(above, key=above.get)
     print(f"post: lowest node {n_below} at {-below[n_below]:.3f} V, highest {n_above} at "
           f"{vdd + above[n_above]:.3f} V", file=sys.stderr)
-    devices = netlist.flatten(netlist.read_deck(run / "run.sp"))
+    parents = {}
+    devices = netlist.flatten(netlist.read_deck(run / "run.sp"), parents)
     worst, worst_dev, over = 0.0, None, []
     for name, kind, terms in devices:
         missing = [n for n in terms if n not in nodes]
@@ -189,6 +223,9 @@ def stress(run):
             if vgs > VGS_MAX_V:
                 over.append((name, vgs))
     print(f"post: largest voltage across a device {worst:.3f} V on {worst_dev}", file=sys.stderr)
+    for (cell, device), values in sorted(_schematic_groups(run, parents, over).items()):
+        print(f"post: over 3.3 V: {cell} {device}, {len(values)} devices, up to {max(values):.3f} V",
+              file=sys.stderr)
     for name, vgs in sorted(over):
         print(f"post: gate to channel {vgs:.3f} V on {name}", file=sys.stderr)
     print(f"devices = {len(devices)}")

@@ -56,3 +56,31 @@ def test_row_without_figures_or_bound_has_no_worst():
     values = datasheet.load_values(CASES / "worst")
     assert datasheet.worst({"name": "absent", "max": 1}, values) is None
     assert datasheet.worst({"name": "max_first", "stretch": True}, values) is None
+
+
+def _stress_run(tmp_path, logs):
+    for corner, text in logs.items():
+        folder = tmp_path / "spec" / "stress" / f"{corner}_vdd_3.6"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+    return datasheet.Run("A", "signoff run", datasheet.CONFIG, tmp_path, "2026-12-23", "SIGNOFF OPEN")
+
+
+def test_gate_voltage_list_takes_the_highest_over_corners(tmp_path):
+    run = _stress_run(tmp_path, {
+        "ss_cold": "post: over 3.3 V: lvlsh mpu_a, 21 devices, up to 3.610 V\n"
+                   "post: gate to channel 3.610 V on xch.xdrv_smp.x4\n",
+        "ff_hot": "post: over 3.3 V: lvlsh mpu_a, 21 devices, up to 3.650 V\n"
+                  "post: over 3.3 V: column msel, 16 devices, up to 3.640 V\n"})
+    assert datasheet.gate_voltage_lines(run) == [
+        ["column", "msel", "16", "3.64 V", "ff_hot"],
+        ["lvlsh", "mpu_a", "21", "3.65 V", "ff_hot, ss_cold"]]
+
+
+@pytest.mark.parametrize("logs", [
+    {},
+    {"ff_hot": "post: lowest node col at -0.1 V\n"},
+    {"ff_hot": "post: over 3.3 V: lvlsh mpu_a, many devices, up to 3.65 V\n"}])
+def test_gate_voltage_list_fails_on_missing_or_garbled_logs(tmp_path, logs):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gate_voltage_lines(_stress_run(tmp_path, logs))

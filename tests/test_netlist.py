@@ -53,3 +53,29 @@ def test_missing_deck_and_include_fail(tmp_path):
         netlist.read_deck(deck)
     (tmp_path / "cells.spice").write_text("* cells\nR2 a b 1k\n")
     assert [d[0] for d in netlist.flatten(netlist.read_deck(deck))] == ["r2", "r1"]
+
+
+EXTRACTED = """extracted pair, flat, devices renumbered and a drain and source swapped
+.subckt pair IN OUT VDD
+X0 mid IN 0 0 sg13_hv_nmos w=1u l=0.45u
+X1 VDD mid OUT VDD sg13_hv_pmos w=2u l=0.45u
+X2 OUT mid 0 0 sg13_hv_nmos w=1u l=0.45u
+X3 mid IN VDD VDD sg13_hv_pmos w=2u l=0.45u
+.ends
+"""
+
+
+def test_extracted_devices_take_their_schematic_names():
+    schematic = netlist.cell_devices(netlist.logical_lines(DECK), "pair")
+    extracted = netlist.cell_devices(netlist.logical_lines(EXTRACTED), "pair")
+    names = netlist.schematic_names(extracted, schematic)
+    assert names == {"x0": "x1.xmn", "x1": "x2.xmp", "x2": "x2.xmn", "x3": "x1.xmp"}
+
+
+def test_extracted_device_with_no_schematic_match_fails():
+    schematic = netlist.cell_devices(netlist.logical_lines(DECK), "pair")
+    stray = EXTRACTED.replace("X3 mid IN VDD", "X3 mid OUT VDD")
+    extracted = netlist.cell_devices(netlist.logical_lines(stray), "pair")
+    with pytest.raises(netlist.NetlistError):
+        netlist.schematic_names(extracted, schematic)
+    assert netlist.schematic_names(extracted, schematic, only={"x0"}) == {"x0": "x1.xmn"}

@@ -1,6 +1,6 @@
 # Cells
 
-The channel is built from six leaf cells drawn in xschem (xschem/*.sch). Each sheet carries a
+The channel is built from seven leaf cells drawn in xschem (xschem/*.sch). Each sheet carries a
 short reason beside every sized device. This page keeps the longer reasons, the operating
 points behind them and the ports. All devices are sg13_hv (thick oxide) except the level
 shifter's input inverters, which run on VDDD.
@@ -48,23 +48,24 @@ RSEL is high, as often as the host asks.
 
 ### Layout
 
-The pixel is drawn by layout/pixel.tcl in a cell of 20.6 x 33.6 um, the column pitch by the row
+The pixel is drawn by layout/pixel.tcl in a cell of 20.6 x 34.6 um, the column pitch by the row
 pitch (doc/plots/pixel_layout.png; four abutted rows in doc/plots/pixel_strip.png). The
 photodiode fills the lower 19.5 um. It is the kit's dantenna at 18.5 x 18.5 um (342 um2), so the
-fill factor is 49 % of the 692 um2 cell. The generator covers the whole diode with contacts and
+fill factor is 48 % of the 713 um2 cell. The generator covers the whole diode with contacts and
 metal, and the script removes them again because metal shades the diode. What is left is one
 contact with a small pad in the upper right corner, which carries the PD label. The junction is
 counted once. Dpd is the same dantenna in the sheet, the layout and the extracted netlist, and
 the bench's photodiode model adds only the light current.
 
-VDD, VRST and COL run from edge to edge on Metal2 (VDD over the left side of the p+ ring, VRST
-over its right side, COL beside it). VSS is the ring's Metal1. The row lines DRST, CRST, SMP and
-RSEL cross the cell on Metal3 and end on both edges, so the drivers can sit on either side. The
-hold capacitor's Metal5 bottom plate covers the follower and the row select, which have free room
-to their right and above for a follower of about 5/2 um. The plate is tied to VSS through the
-diode ring's upper side. The switches on PD (Mrst_pd and Msmp) sit in the strip right of the
-plate, so PD keeps its wiring short and away from hold's. A 1 x 4 strip and a 2 x 2 array of
-abutted pixels are DRC clean.
+COL runs from edge to edge on Metal2 over the left side of the p+ ring, VRST and VDD over its
+right side. So COL has VRST and the column's straps on the far side of the cell, and in an array
+of columns the neighbouring column's VDD, which never switches, lies beside it. VDD crosses VRST
+on Metal3 twice, to the guard ring and to Msel's drain, and the upper crossing also screens COL's
+Metal3 from RSEL. VSS is the ring's Metal1. The row lines DRST, CRST, SMP and RSEL cross the cell
+on Metal3 and end on both edges. The hold capacitor's Metal5 bottom plate covers the follower and
+the row select, which have room to their right and above for a follower of about 5/2 um. The
+plate is tied to VSS through the diode ring's upper side. The switches on PD (Mrst_pd and Msmp)
+sit in the strip right of the plate, so PD keeps its wiring short and away from hold's.
 
 The diode's own p+ ring forms the lower half of a p+ ring on VSS round the whole pixel. Its top
 side meets the bottom side of the next pixel, so abutted pixels share it. Msmp and Mrst_h, the
@@ -73,50 +74,139 @@ tap on VDD. Electrons generated deep in the substrate under the photodiode, or u
 neighbouring pixel, diffuse sideways. Near the hold diffusions they meet the ring's n-well
 junction first, which collects them into VDD before they can discharge hold. ngspice has no
 carrier diffusion in the substrate, so this collection cannot be simulated. The ring's electrical
-cost is in the extraction instead. Its junction hangs on VDD, not on hold, and hold's 0.9 fF to
-VDD, a supply, includes its coupling to the ring.
+cost is in the extraction instead. Its junction hangs on VDD, not on hold.
 
-The hold node of the extracted cell (Magic 8.3.629, C only, `signoff extract
-signoff/pixel.toml pixel`, 2026-12-23) is made up as follows.
+### Hold shielded from the photodiodes
+
+Every photodiode's voltage falls through the whole hold time, by up to about 2 V at the span
+bottom, so any capacitance from a diode to hold becomes droop. In the first drawing the
+capacitor generator's TopMetal1 sheet covered the whole top plate, and its edges lay 1.0 and
+1.4 um from the pixel's own diode and the diode above. That coupled 0.21 fF and 0.20 fF onto
+hold. droop_pixel read 1.56 mV at ff_hot, and a pixel under lit neighbours about 3 mV.
+
+The top plate now keeps a single TopVia1 at its right edge, midway between the two diodes, under
+the shortest TopMetal1 tab the rules allow. The bottom plate on VSS, 0.6 um wider than the top
+plate all round, shields the rest. SMP's Metal1 crosses Msmp's channel, so its hold and PD
+contacts do not face each other. The follower's gate is contacted from below only, and a Metal2
+line on VDD under hold's wiring screens it from the diode (without it hold's coupling to its own
+diode rose from 0.009 to 0.034 fF). A VSS fence beside the diode does not help, because in
+Magic's fringe model only metal lying over the diode shields it, and that would shade it. So
+distance does the rest, and the pitch grew from 33.6 to 34.6 um (0.024 fF in all at 33.6 um,
+0.019 fF at 34.1 um). The capacitor script keeps the plate's lower right corner fixed, so its
+size is one figure (cap_side).
+
+The couplings below come from the C-only extraction of Magic 8.3.629: the pixel alone from
+`signoff extract signoff/pixel.toml pixel`, the column figures for row 7 of `signoff extract
+signoff/column.toml column`.
+
+| Coupling from hold to | Before the shield | Now |
+|---|---|---|
+| own PD | 0.212 fF | 0.0091 fF |
+| PD of the pixel above | 0.195 fF | 0.0056 fF |
+| PD of the pixel below | 0 | 0 |
+| COL | 0.16 fF | 0.12 fF |
+| own RSEL (other rows' RSEL: 0) | 0.11 fF | 0.06 fF |
+| CRST | 0.29 fF | 0.30 fF |
+| SMP | 0.29 fF | 0.30 fF |
+| DRST | 0.02 fF | 0.01 fF |
+| VRST | 0.05 fF | 0.04 fF |
+
+Hold now couples 0.015 fF to all photodiodes together. droop_pixel is 0.068 mV at ff_hot, and
+droop_column, a span-bottom pixel under two lit neighbours, 0.108 mV (signoff/pixel.toml and
+signoff/column.toml runs, 2026-12-23). The lag at ff_hot fell from 0.083 to 0.003 mV with the
+shield in the same bench, because the lit pixel's own diode no longer pulls its hold after SMP.
+
+The hold node of the extracted cell is made up as follows.
 
 | Part of C_h | Value | Source |
 |---|---|---|
 | MIM, 12.9 x 12.9 um | 251.7 fF (226.7-276.6 fF, min to max) | 166.4 um2 at 1.5 fF/um2 and 51.6 um at 40 aF/um |
 | Follower gate, Msf 2/1 | about 9.3 fF | W L at 4.65 fF/um2 |
 | Junctions, hold sides of Msmp and Mrst_h | about 0.24 fF | 0.20 um2 and 2.6 um extracted, the kit's hv NMOS junction at 0 V |
-| Wiring | 7.0 fF | extracted capacitors on hold |
-| Total | about 268 fF at typical | |
+| Wiring | 4.3 fF | extracted capacitors on hold, 2.5 fF of it to VSS |
+| Total | about 265 fF at typical | |
 
-Most of the wiring capacitance goes to VSS (4.9 fF) and VDD (0.9 fF). The coupling from hold
-to the moving nodes is listed below. PD matters most because it keeps falling, by up to about
-2 V at the span bottom, through the whole 100 us hold. Almost all of its 0.21 fF runs between
-the capacitor and the diode's upper edge, 0.84 um away. With the capacitor 2 um higher it falls
-to 0.14 fF. It sets the droop_pixel row at 1.56 mV at ff_hot (0.92 mV at ss_hot, 1.12 mV at
-ff_hot_lv, limit 2 mV), against 0.001 mV on the schematic. In a column, the diode of the pixel
-above couples to hold in the same way (0.20 fF in an extracted pair of pixels). The single cell
-that the row judges cannot see this, so a pixel at the span bottom under a bright pixel droops
-about twice as much.
+The model bench gives 233 fF at ff_hot_lv (cap bcs) and kT/C of 145.5 uV there, inside the
+plan's 148 uV (row ktc).
 
-| Coupling from hold to | Extracted |
+### Dark current
+
+The dantenna model carries the junction's reverse saturation current, so a dark photodiode
+integrates dark current. At ff_hot it is about 1.3 pA, and a dark PD falls 18 mV over the
+benches' 4.4 us frame. Every frame sees the same, so it is an offset of the dark level. Only the
+first frame after power-up differs, because its dark current runs only from the power-up reset.
+
+## column
+
+The column is sixteen pixel instances on one COL (spice/column.spice). They share VDD, VRST, VSS,
+DRST, CRST and SMP, and each has its own RSEL0..15 and PD0..15. Each pixel is its own instance, so
+each draws its own mismatch.
+
+layout/column.tcl draws it as one cell, 20.6 x 553.6 um: it reads the pixel's GDS and places it
+sixteen times at the 34.6 um pitch (Xpix0..Xpix15), and the column is extracted whole, so every
+channel row sees the coupling between pixels. The hold nets come out as xpix0_hold to
+xpix15_hold. Straps join the row lines of the frame signals right of the diodes: CRST on Metal4
+nearest the diodes, then a VDD strap, then SMP, and DRST on Metal5 above the VDD strap. CRST
+takes the place nearest the diodes because both its edges fall while the diodes float. The
+extraction gives these couplings.
+
+| Net pair | Coupling |
 |---|---|
-| PD | 0.21 fF |
-| COL | 0.16 fF |
-| DRST | 0.02 fF |
-| CRST | 0.29 fF |
-| SMP | 0.29 fF |
-| RSEL | 0.11 fF |
-| VRST | 0.05 fF |
+| COL to VRST | none extracted (51.2 fF with COL beside VRST) |
+| COL to CRST, SMP and DRST | 3.1 fF in all (13.7 fF before) |
+| COL to each RSEL | 0.14 fF |
+| COL to each PD | 0.55 fF |
+| COL, all wiring | 81 fF |
+| DRST to SMP | 15 fF (140 fF with the straps side by side on Metal4) |
+| DRST to CRST | 8 fF |
+| CRST to SMP | 11 fF |
+| DRST to each PD | 0.64 fF |
 
-PD carries 5.4 fF of extracted wiring beyond the dantenna (3.1 fF to VSS, 0.8 fF each to VDD and
-VRST, 0.4 fF to DRST), beside the diode's own 322 fF at 0 V and the junctions of Mrst_pd and
-Msmp. COL carries 7.2 fF a pixel, 115 fF for the sixteen, of which 3.1 fF a pixel is to the
-VRST line beside it.
+A read lifts every other hold in the column through its follower's gate while COL sits at the
+read level: 41.8 mV at tt, 2.0 mV left 70 ns after RSEL falls (spread bench, read_lift_mv and
+lift_residual_mv). Every read sees the same lift, so it sits in the gain. SMP's falling edge
+puts a pedestal of -4.5 mV on each hold (smp_pedestal_mv), the same for every pixel.
 
-## column (spice/column.spice)
+## colclamp
 
-Sixteen pixel instances share VDD, VRST, VSS, DRST, CRST and SMP. Each has its own RSEL0..15 and
-PD0..15, and all drive COL. Each pixel is its own instance, so each draws its own mismatch. A
-50 fF capacitor stands for 320 um of Metal2 column wire until the pixel is drawn.
+The column clamp keeps COL, and so OUT, above the buffer's floor when a read selects a pixel
+whose hold lies far below the span. It acts as a seventeenth follower on the column. Mcl matches
+the pixel's Msf and Men its row select Msel, so while CSEL is high the clamp behaves like a
+selected pixel whose hold sits at vg. COL then never falls below what a hold at vg would read. A
+pixel inside the span holds COL well above that level, and Mcl stays in weak inversion.
+
+| Port | Function |
+|---|---|
+| VDD | 3.0-3.6 V, the divider and the clamp's drain |
+| VSS | ground and the NMOS bodies |
+| CSEL | the column select's gate line; the clamp acts only while it is high |
+| COL | the column line |
+
+- vg is 0.332 VDD from an rhigh divider (unit segments 10/1 um, 20 above and 10 below, about
+  7 uA at tt), so the ratio holds over the corners. The dark level rises one to one with VDD and
+  vg by a third, so the room between the span bottom and vg is smallest at 3.0 V, about 0.3 V of
+  hold at ss_cold.
+- vg is a trade. The hv NMOS hands over slowly below threshold (about 46 mV per e-fold at -20 C,
+  65 mV at 85 C), so a higher vg pulls on the span-bottom read: at 0.365 VDD it moved 1.6 mV at
+  ss_cold and 2.7 mV at ss_hot. A lower vg leaves COL on the buffer's floor. At VDD/3 the
+  bottom read moves 0.06 mV at ss_cold and 0.29 mV at ss_hot.
+- Men keeps COL at 0 V between reads. A clamp that is always on left COL idling at 0.19 V, and
+  every in-span read then moved by 2-5 mV, because the follower's channel charge at the start of
+  a read depends on where COL idled.
+- Cvg (cap_cmim, about 1 pF) holds vg while Mcl's gate charge changes at the CSEL edge.
+
+| Corner | Dark to over-lit read, before | With the clamp | Over-lit OUT, before | With the clamp |
+|---|---|---|---|---|
+| tt | 47.2 ns | 43.2 ns | 0.243 V | 0.288 V |
+| ss_cold | 108.0 ns | 53.8 ns | 0.034 V | 0.118 V |
+| ss_hot | 143.7 ns | 67.5 ns | 0.046 V | 0.153 V |
+| ff_hot | 45.7 ns | 51.9 ns | 0.434 V | 0.462 V |
+| ff_hot_lv | 97.5 ns | 41.1 ns | 0.194 V | 0.261 V |
+
+These come from the settle bench (`signoff sim ... settle`, 2026-12-23) on the extracted pixel,
+select, driver and core with the clamp from its schematic, before the column was extracted whole.
+The clamp is not drawn yet. A clamp whose gate is driven by a comparator sensing COL would hand
+over sharply and leave the span bottom untouched; it is not built.
 
 ## lvlsh
 

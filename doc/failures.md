@@ -169,9 +169,69 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
   but past the plan's 120 ns for the over-range read (F11). Cause: a larger share ratio and
   i_bot put the over-lit hold lower, and the benches' compressed integration adds
   I_ph x 200 ns / C of drain through the open SMP (F13), so OUT lands nearer the buffer's floor.
-  Not mended yet; it stays open.
+  Mended by the column clamp (the over-lit read, below).
+- **Every photodiode coupled onto hold.** Extracted pixel, 2026-12-23: 0.21 fF from its own PD to
+  hold, and 0.20 fF from the diode above in the column. droop_pixel read 1.56 mV at ff_hot, and a
+  pixel under lit neighbours 2.99 mV (droop_column bench on a column of the first drawn pixel).
+  Cause: the capacitor generator's TopMetal1 sheet over the top plate had its edges 1.0 and 1.4 um
+  from the two diodes. Magic spreads an edge's fringe over every diode within its halo, and only
+  metal lying over the diode shields it, so a VSS fence beside the diode does not help. Fix: one
+  TopVia1 and a minimum TopMetal1 tab midway between the diodes, SMP's Metal1 screening Msmp's
+  contacts, and a 34.6 um pitch. Hold couples 0.015 fF to all diodes together, droop_pixel is
+  0.068 mV and droop_column 0.108 mV at ff_hot.
+- **The dark level seemed to drift with the drawn photodiode.** lag bench, ff_hot: drift_mv rose
+  from 0.065 to 0.858 mV with the drawn pixel, and to 0.869 mV with the schematic pixel that has
+  the same dantenna, so the layout's coupling was not the cause. Every frame but the first gave
+  the same hold within 0.03 mV. Cause: the dantenna model carries a dark current (about 1.3 pA at
+  ff_hot, 18 mV on a dark PD over a 4.4 us frame), and the bench's first frame integrated it only
+  from the power-up reset, 0.5 us. Fix in the bench: the drift is taken over the 30 frames after
+  that priming frame, each with the full integration, and the priming frame's difference is
+  printed (priming_minus_first_mv, 0.858 mV). drift_mv is 0.029 mV at ff_hot.
+- **Over-lit reads on the buffer's floor.** settle bench, every corner, drawn photodiode: the read
+  from dark to the over-lit pixel took 143.7 ns at ss_hot, 108.0 at ss_cold and 97.5 at
+  ff_hot_lv, with OUT ending at 34-46 mV at the slow corners. Cause: the over-lit hold leaves the
+  follower nearly off, so COL falls below 0.1 V and the buffer runs out of range. Fix: the column
+  clamp, a follower matched to the pixel's on COL with its gate at VDD/3, enabled by CSEL. The
+  read takes 41-67 ns at every corner. Two first tries failed. A clamp that was always on moved
+  every in-span read by 2-5 mV, because COL idled at the clamp level. A gate at 0.365 VDD pulled
+  the span-bottom read by 1.6-2.7 mV, because the hv NMOS hands over slowly below threshold.
+- **The hold-capacitor fault never reached the run.** Its patch changed only the sheet, while the
+  channel simulates the pixel extracted from the drawn GDS: the patched run printed the unpatched
+  hold capacitance to the last digit. Fix: the patch sizes the capacitor in both the sheet and
+  layout/pixel.tcl, its build redraws the pixel and the column, and it is aimed at the ktc row.
+  Model bench at ff_hot_lv: c_hold 233.5 fF, ktc 145.5 uV unpatched; 120.4 fF and 202.7 uV
+  patched (dr 67.07 and 65.98 dB).
 
-## Stress bench
+## Stress bench and the drawn column
+
+- **COL kicked below ground by the flushed reset.** stress bench, ss_cold at VDD 3.6 V, column
+  extracted whole: COL went to -0.27 V when VRST fell from VDD to VAB. Cause: VRST's Metal2 ran
+  0.48 um from COL over the whole column, 51 fF into a line that only the 5 uA sink holds at
+  0 V. Fix: COL moved to the pixel's left ring, away from VRST and the straps; no coupling to
+  VRST is extracted.
+- **SMP kicked below ground by DRST.** Same bench: the DRST, CRST and SMP straps ran side by side
+  on Metal4, 140 fF between DRST and SMP, and SMP went to -0.31 V at ss_cold and -0.35 V at ff_hot
+  when DRST fell to VAB. Fix: DRST on Metal5 above a VDD strap between CRST and SMP (15 fF);
+  SMP's lowest is -0.07 V.
+- **The hold flush still pulls COL below ground.** Same bench, after both fixes: when CRST's flush
+  pulls all sixteen holds from about 2.5 V to VAB, the followers' gate capacitance carries the
+  fall onto COL and the sfd nodes, to -0.103 V at ss_cold and -0.134 V at ff_hot. Msel then has
+  3.73 V across it, over the stress row's VDD + 0.1 V. Not mended: a slower flush edge, or a
+  stronger hold on COL during the frame, would do it. It stands in signoff/pending.
+- **The whole-channel run stalled in the supply ramp** (typ at tt, design review H3). A copy
+  stopped at 200 ns did not finish in 5 minutes. The steps fell to about 3e-17 s at 15.094 ns,
+  and ngspice named pixel 14's photodiode (d.xch.xcol.xpix14.x6.d1#internal) as the trouble
+  node. Cause: in ngspice the kit's dantenna adds its soft-breakdown current only beyond
+  -3 n Vt of reverse bias, so at 27 C its current steps from 1.1 fA to 37 pA where PD crosses
+  78 mV (66 mV at -20 C, 93 mV at 85 C). Started at 0 V, each photodiode is lifted slowly through
+  that point by its clamp while the supplies ramp. Pixels 9 and 14, whose bench light cancels,
+  sat on the step. A single extracted pixel on the same waveforms stalled in the same way, and
+  the same pixel with the diode's breakdown removed did not. Which cells were extracted only
+  changed the step size at the crossing, so the stall came and went with them. Fix: the channel
+  benches start the photodiodes at VAB (.ic in benches/channel_fixture.spice), and the flushed
+  reset overwrites that start. After the reset no photodiode goes below 0.43 V at tt. typ then
+  finished at every corner in 11-14 minutes, two runs at a time; the time left over the earlier
+  9 minutes is the drawn driver's 23 devices against the first cut's 12.
 
 - **The first stress post ran out of memory.** stress bench, ff_hot: the raw file holds every
   node of the channel with the PSP models' inner nodes, 3170 traces and 171 MB, and spicelib
