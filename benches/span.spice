@@ -41,7 +41,12 @@ Xpd11 pd11 0 photodiode iph={0.65*i_bot*k_step**10}
 Xpd12 pd12 0 photodiode iph={0.65*i_bot*k_step**11}
 Xpd13 pd13 0 photodiode iph={0.65*i_bot*k_step**12}
 Xpd14 pd14 0 photodiode iph={0.65*i_bot*k_step**13}
-Xpd15 pd15 0 photodiode iph={i_sat}
+* The over-light pixel is lit once the power-up flush holds its PD, well before the first frame.
+* Lit from the start, its PD crossed the dantenna's breakdown step at 20 uA while the supplies
+* ramped, and the run stopped there at ss_hot.
+Xpd15 pd15 0 photodiode iph=0
+Ilight15 pd15 0 pwl(0 0 200n 0 201n {i_sat})
+.include benches/pd_start.spice
 
 * gmin 1e-15 because the default 1e-12 S on each junction drains the floating hold by pA
 .options method=gear reltol=1e-5 gmin=1e-15

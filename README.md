@@ -19,20 +19,27 @@ reads that value as often as the host asks within one integration period.
  [sequencer.sv, d_cosim] --flush drst crst smp rsel[15:0] csel--> [lvlsh x21] --gates 0/VDD (DRST: VAB/VDD), VRST VAB/VDD-->
                                                               |
  PD0..15 (bench photodiodes) -> [column: 16 x pixel] --COL--> [colsel] --BUS--> [core: amp] --OUT--> 5 pF
-                                        |                 15 idle colsel on BUS   |
+                                        |   |             15 idle colsel on BUS   |
+                                        |   +-- [colclamp] (while CSEL is high)   |
                                         +------- [core: colsrc] <--- IBIAS 10 uA (bench)
 ```
 
 pixel (xschem/pixel.sch): diode reset, hold reset, sample pass transistor, source follower and
 row select on the follower's drain, all sg13_hv_nmos; 250 fF cap_cmim hold; the photodiode is
 the kit's n+/p-substrate dantenna at 342 um2, drawn in the cell, and the bench supplies only its
-light current. The pixel is drawn in Magic (layout/pixel.tcl, 20.6 x 33.6 um, fill factor
-49 %) with the hold node's diffusions inside an n-well ring on VDD and a p+ ring on VSS around
-it, and sixteen pixels abut into the column. The reset is
+light current. The pixel is drawn in Magic (layout/pixel.tcl, 20.6 x 34.6 um, fill factor
+48 %) with the hold node's diffusions inside an n-well ring on VDD and a p+ ring on VSS around
+it, and its hold capacitor shielded from every photodiode (0.015 fF to all of them together).
+Sixteen pixels abut into the column, which is drawn as one cell (layout/column.tcl) and
+simulated extracted whole, so the rows see the coupling between pixels. The reset is
 flushed: the reset drain VRST is pulled to VAB at the start of every reset, then returns to VDD
 for a soft reset that starts from the same level every frame, so nothing of the last frame
-remains. lvlsh: lv input inverters on VDDD, hv latch with current-limited PMOS, hv output
-inverters whose low rail is VLO (VAB for DRST, the anti-blooming clamp, and for VRST). colsel:
+remains. lvlsh: an lv inverter and cross-coupled NANDs on VDDD, so the hv latch's pull-downs
+make before they break, an hv latch with long PMOS pull-ups, isolating inverters and hv output
+inverters whose low rail is VLO (VAB for DRST, the anti-blooming clamp, and for VRST); it is
+drawn (layout/lvlsh.tcl) and keeps its nodes within 0.11 V of the rails. colclamp: a follower
+matched to the pixel's with its gate at VDD/3, on COL while CSEL is high, so an over-lit read
+stays off the buffer's floor (schematic, not drawn yet). colsel:
 hv transmission gate, drawn (layout/colsel.tcl, 20 x 9 um) with its own Metal3 segment of the
 output bus, so sixteen selects make the bus. core: amp (hv PMOS input pair, Miller Cc with rppd Rz) + colsrc (one hv
 NMOS sink, 5 uA) + the bias diode; it is drawn in Magic (layout/core.tcl) and simulated
@@ -43,7 +50,8 @@ VRST).
 ![core layout](doc/plots/core_layout.png)
 
 ![pixel layout](doc/plots/pixel_layout.png) ![four abutted pixels](doc/plots/pixel_strip.png)
-![column select layout](doc/plots/colsel_layout.png)
+![column of sixteen pixels](doc/plots/column_layout.png)
+![column select layout](doc/plots/colsel_layout.png) ![level shifter layout](doc/plots/lvlsh_layout.png)
 
 ## Channel ports (spice/channel.spice)
 
@@ -59,7 +67,7 @@ VRST).
 | L_RSEL0..L_RSEL15 | in | VDDD | row selects |
 | L_CSEL | in | VDDD | column select |
 | PD0..PD15 | analog | 0-VDD | photodiode nodes (the photodiodes are outside the channel) |
-| OUT | out | about 0.02-1.9 V | buffer output, 5 pF load; the span reads 0.45-1.9 V, an over-lit pixel lands near the floor (0.02 V at 20 uA, ss_hot) |
+| OUT | out | about 0.1-1.9 V | buffer output, 5 pF load; the span reads 0.45-1.9 V, and the column clamp holds an over-lit read at 0.12-0.46 V over the corners (settle bench) |
 
 ## Results
 
@@ -144,11 +152,11 @@ typ at tt, 2026-12-23), because the sample transistor shares charge in subthresh
     make typ        # the whole channel at typical through the sequencer: reads 5, 2, 5, 5, 5, then every row
     make corners    # every transistor bench at every corner
     make mc         # 20 mismatch samples at typical: inl, settle and the untrimmed offsets
-    make layout     # draws core, pixel and colsel (build/layout/), extracts each, prints DRC and LVS
+    make layout     # draws core, colsel, lvlsh, pixel and column (build/layout/), extracts each, prints DRC and LVS
     make model      # the read-chain model at every corner: dr_db, inl_gap_pct, the noise estimate
     make flow       # the sequencer through the OpenROAD flow: slack at slow and fast, route violations
     make datasheet  # doc/datasheet.md and its plots, from the last signoff run and make mc
-    make test       # pytest, then signoff run on core.toml, colsel.toml, pixel.toml and lavra-scan.toml
+    make test       # pytest, then signoff run on each drawn cell's configuration and on lavra-scan.toml
 
 `make datasheet` runs `make signoff` and `make mc` first where their reports are missing, so on a
 clean clone it takes about as long as both.
@@ -167,15 +175,15 @@ and runs `make test`.
 
 | Folder | What |
 |---|---|
-| xschem/ | leaf cells pixel, lvlsh, colsel, amp, colsrc, core (.sch + .sym), the schematic source |
-| layout/ | core.tcl, pixel.tcl, colsel.tcl (the drawn cells in Magic), layout.mk |
+| xschem/ | leaf cells pixel, lvlsh, colsel, colclamp, amp, colsrc, core (.sch + .sym), the schematic source |
+| layout/ | core.tcl, pixel.tcl, column.tcl, colsel.tcl, lvlsh.tcl (the drawn cells in Magic), layout.mk |
 | spice/ | column.spice, channel.spice (hand-written levels), sequencer.spice (d_cosim wrapper) |
 | rtl/ | sequencer.sv, its testbench (rtl/tb/) and rtl.mk |
 | flow/ | the sequencer's OpenROAD flow: config.mk, constraint.sdc, run.sh, timing.tcl, figures.py, flow.mk |
 | benches/ | one ngspice deck a bench; benches/model/ the model's block decks; photodiode.spice (bench model), conditions, frames, fixture includes |
 | lavra/ | Python: raw reading (spicelib), INL, settling and edge measures, post scripts, the typ host, the model, the datasheet and its plots |
 | tests/ | pytest with known answers; tests/cases/ the inputs written here (an RC noise deck, flow reports, datasheet reports); tests/faults/*.patch (deliberate test bugs). No test uses a file taken from elsewhere, so there is no tests/fixtures/ |
-| signoff/ | lavra-scan.toml, core.toml, pixel.toml, colsel.toml (one configuration a drawn cell), corners.toml (the corners for colsel), the locked limits copies, pending |
+| signoff/ | lavra-scan.toml, core.toml, pixel.toml, column.toml, colsel.toml, lvlsh.toml (one configuration a drawn cell), corners.toml (the corners for the cells without a locked limits file), the locked limits copies, pending |
 | doc/ | datasheet.md (generated), design_review.rst (every finding and its test), benches.md (how each bench measures), cells.md (sizing reasons and ports), failures.md, corners.md, headroom.md, plan-changes.md, plots/ |
 
 Netlists and runs go to build/, never committed.
