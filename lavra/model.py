@@ -261,7 +261,10 @@ def main():
     path = run_deck(run, env, "path", params)
     hold_f, col_f = _columns(run / "follower.txt", 2)
     inp_a, out_a = _columns(run / "amp.txt", 2)
-    hold_p, _, _, out_p = _columns(run / "path.txt", 4)
+    hold_p, col_p, _, out_p = _columns(run / "path.txt", 4)
+    # a forced node that names no net of the column leaves COL where it is
+    if np.ptp(col_p) < 0.5 * np.ptp(hold_p):
+        raise SystemExit("model: the path sweep does not move COL; is the forced hold a net of the column?")
     c_hold, c_pd = _echoed(caps, "c_hold"), _echoed(caps, "c_pd")
 
     # fit

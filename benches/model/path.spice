@@ -28,7 +28,7 @@ Xpd12 pd12 0 photodiode iph=0
 Xpd13 pd13 0 photodiode iph=0
 Xpd14 pd14 0 photodiode iph=0
 Xpd15 pd15 0 photodiode iph=0
-Vh_p xcol.xpix0.hold 0 dc {v_top} ac 1
+Vh_p xcol.xpix0_hold 0 dc {v_top} ac 1
 Xsel vdd 0 vdd 0 col bus colsel
 Xidle1 vdd 0 0 vdd vidle bus colsel
 Xidle2 vdd 0 0 vdd vidle bus colsel
@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 dc vh_p $&v_bot $&v_top 0.01
-wrdata path.txt v(xcol.xpix0.hold) v(col) v(bus) v(out_p)
+wrdata path.txt v(xcol.xpix0_hold) v(col) v(bus) v(out_p)
 alter vh_p dc = $&v_mid
 noise v(out_p) vh_p dec 20 1 10g 1
 setplot noise2
