@@ -71,77 +71,84 @@ VRST).
 
 ## Results
 
-The table below is still that of the channel before the pixel was mended and drawn (F13, F14). The clean-clone run of 7ce5e5a, which has the drawn pixel and column select, ended SIGNOFF FAIL on the typ time-out, a fault no longer caught and the stress rows. Those items now stand in signoff/pending, and the table has not been redone from that run. Figures measured since then are in doc/failures.md and doc/design_review.rst, each with its bench and corner.
+From `make test` (pytest, then `signoff run` on each drawn cell's configuration and on
+signoff/lavra-scan.toml), run by `.ci/run` on a clean clone of 93981f7 with an empty HOME and
+../shared beside it, 2026-12-23: 34 min 11 s on 8 cores (the aim is 30 minutes; the whole-channel
+run typ takes 13 min 41 s at tt and the mismatch samples follow it). pytest passed 68 of 68. The
+drawn cells' configurations (core, colsel, lvlsh, pixel, column) each end SIGNOFF PASS with zero
+DRC errors and an LVS match. The channel ends SIGNOFF OPEN: every item that fails stands in
+signoff/pending, namely stress_device (missed by 34 mV) and read_spread, which signoff cannot
+judge on a column extracted whole (its figure is met in read_spread_column). The lock check
+passed in every configuration.
 
-From `make test` (pytest, then `signoff run` on signoff/core.toml and on signoff/lavra-scan.toml),
-run by `.ci/run` on a clean clone with an empty HOME at commit 2a7bba3, 2026-12-23: 19 min 3 s
-on 8 cores, with ../shared beside the clone (the lock check passed in both). pytest passed 47 of
-47. Both configurations end SIGNOFF PASS: the drawn core with DRC 0 errors, LVS match and 2 of 2
-faults caught, the channel with every row met and 4 of 4 faults caught. signoff/pending is
-empty. The same run on clean clones of a1476f2 (the commit that added the datasheet, 19 min 3 s)
-and of 4b2879d (the review's shared driver include, 20 min 46 s) gave the same tables. Worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C),
-ff_hot (3.6 V, 85 C) and ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt.
-"Extracted" means the readout core is its Magic extraction (capacitance only) while the pixels,
-drivers and column select are schematics; "schematic" means no drawn block takes part; "model"
-is the Python read-chain model (lavra/model.py) fitted to block runs at the same corner, with
-the core extracted. doc/datasheet.md has the same figures with the noise terms and the untrimmed
-offsets.
+In that run the channel simulates the extracted core, column (sixteen drawn pixels extracted as
+one cell), column select and level shifters, C only (Magic 8.3.629); the column clamp is the one
+cell simulated from its schematic. "Extracted" below means that netlist; "model" is the Python
+read-chain model (lavra/model.py) fitted to block runs at the same corner on the same cells.
+Worst over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C)
+and ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt. doc/datasheet.md still carries
+the channel's figures from before the pixel was drawn (pending).
 
 | Row | Limit | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|
-| inl: best-fit INL, hold to output, 0.6 V span | <= 1 % of span | 0.184 % | ss_cold | extracted | met |
-| settle: read settling to 2 mV, into 5 pF | <= 150 ns | 65.6 ns | ss_hot | extracted | met |
-| read_spread: ten reads of one pixel | <= 1 mV | 0.043 mV | ss_hot | extracted | met |
-| droop: hold droop over 100 us at 85 C | <= 2 mV | 0.004 mV | ff_hot | extracted | met |
+| inl: best-fit INL, hold to output, 0.6 V span | <= 1 % of span | 0.190 % | ss_hot | extracted | met |
+| settle: read settling to 2 mV, into 5 pF | <= 150 ns | 68.7 ns | ff_hot | extracted | met |
+| read_spread: ten reads of one pixel | <= 1 mV | not judged (signoff finds no pixel cell in the bench) | - | extracted | pending (tool) |
+| droop: hold droop over 100 us at 85 C, pixel bench | <= 2 mV | 0.068 mV | ff_hot | extracted pixel | met |
 | pm: phase margin into 5 pF | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
-| pm_core: the same, core alone (signoff/core.toml) | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
-| dr: dynamic range, 0.6 V over the noise at hold | >= 66 dB | 66.83 dB | ff_hot_lv | model | met |
+| dr: dynamic range, 0.6 V over the noise at hold | >= 66 dB | 67.00 dB | ff_hot_lv | model | met |
 | power: amplifier + column source | <= 3 mW | 1.020 mW | tt | extracted | met |
-| model_inl_gap: model INL vs transistors | <= 0.3 % | 0.006 % (model 0.152 %, transistors 0.158 %) | tt | model | met |
-| inl_mc: INL over mismatch | <= 1 % | 0.157 % | tt, sample 3 | extracted | met |
-| settle_mc: settling over mismatch | <= 150 ns | 62.9 ns | tt, sample 10 | extracted | met |
-| inl_stretch (stretch) | <= 0.3 % | 0.184 % | ss_cold | extracted | met |
-| dr_stretch (stretch) | >= 70 dB | 66.83 dB | ff_hot_lv | model | missed (gates nothing) |
+| model_inl_gap: model INL vs transistors | <= 0.3 % | 0.0063 % | tt | model | met |
+| inl_mc: INL over mismatch | <= 1 % | 0.157 % | tt, sample 7 | extracted | met |
+| settle_mc: settling over mismatch | <= 150 ns | 64.7 ns | tt, sample 15 | extracted | met |
+| inl_stretch (stretch) | <= 0.3 % | 0.190 % | ss_hot | extracted | met |
+| dr_stretch (stretch) | >= 70 dB | 67.00 dB | ff_hot_lv | model | missed (gates nothing) |
 | function_typ: reads not returning their row, tt | 0 | 0 | tt | extracted | met |
 | function: the same at every corner | 0 | 0 | all five | extracted | met |
 | logic_bench: sequencer testbench failures | 0 | 0 | - | RTL | met |
 | logic_setup_slack: worst of slow and fast, 5 % derate | >= 0 ns | 7.246 ns | slow | routed | met |
 | logic_hold_slack: the same | >= 0 ns | 0.124 ns | fast | routed | met |
 | logic_route: violations after detailed routing | 0 | 0 | - | routed | met |
-| typ_span (own): dark to over-lit hold span | >= 0.6 V | 1.085 V | tt | extracted | met |
+| pm_core (signoff/core.toml): core alone | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
+| droop_pixel (signoff/pixel.toml): pixel alone | <= 2 mV | 0.068 mV | ff_hot | extracted | met |
+| droop_column (own, signoff/column.toml): span-bottom pixel under two lit neighbours | <= 0.2 mV | 0.108 mV | ff_hot | extracted | met |
+| read_spread_column (own): read_spread's figure on the drawn column | <= 1 mV | 0.082 mV | ff_hot | extracted | met |
+| typ_span (own): dark to over-lit hold span | >= 0.6 V | 1.191 V | tt | extracted | met |
 | typ_holds (own): holds out of order with light | 0 | 0 | tt | extracted | met |
-| span (own): pixel's hold span at each corner | >= 0.6 V | 0.910 V | ss_cold | extracted | met |
-| lag (own): hold one frame after a bright frame | <= 1 mV | below 0.001 mV | every corner | schematic | met |
-| drift (own): dark level over 30 frames | <= 1 mV | 0.065 mV | ss_hot | schematic | met |
-| leak (own): hold-node leakage | <= 2 pA | 23.9 fA | ff_hot | schematic | met |
-| lvlsh (own): level-shifter edge delay | <= 10 ns | 5.33 ns | ss_hot | schematic | met |
+| span (own): hold below dark where the PD reaches its clamp | >= 0.7 V | 0.713 V | ss_cold | extracted | met |
+| overlight (own): lowest PD and hold at 20 uA | >= -0.1 V | 0.049 V | ss_hot | extracted | met |
+| overlight_read (own): dark read after a 20 uA pixel | <= 150 ns | 72.9 ns | ff_hot | extracted | met |
+| stress_rail (own): farthest node past a rail, VDD 3.6 V | <= 0.2 V | 0.134 V | ff_hot | extracted | met |
+| stress_device (own): largest voltage across a device less VDD | <= 0.1 V | 0.134 V | ff_hot | extracted | missed (pending) |
+| lag (own): hold one frame after a bright frame | <= 1 mV | 0.004 mV | ff_hot | extracted pixel | met |
+| drift (own): dark level over 30 frames after the priming frame | <= 1 mV | 0.048 mV | ss_hot | extracted pixel | met |
+| leak (own): hold-node leakage | <= 2 pA | 23.9 fA | ff_hot | extracted pixel | met |
+| ktc (own): sampled kT/C at hold | <= 148 uV | 145.6 uV | ff_hot | model | met |
+| lvlsh (own): driver edge delay | <= 10 ns | 5.22 ns | ss_hot | extracted | met |
 
-The noise behind dr, from the model bench of that run at ff_hot_lv, referred to the hold node:
-the read chain from .noise 230.5 uV (an estimate: ngspice has no periodic noise analysis),
-and kT/C of the PD reset, the hold reset and the sample switch, 73.2, 77.3 and 100.9 uV, which
-add up to kT/C of the 230 fF hold. The pixel's follower and the column sink make about half of
-the read chain's noise. The expected range of ten reads from that noise is 0.54 mV, beside
-the read_spread row's noiseless 0.043 mV. The sequencer's flow has 281 cells on a 154 x 154 um
-die.
+The over-lit read, from dark to a pixel at 10 x i_bot, settles in 43.0-67.4 ns over the corners
+with OUT at 0.118 V (ss_cold) or above, held there by the column clamp (settle bench of that
+run). A read lifts every other hold in the column by 26-63 mV through its follower's gate, the
+same for every read (spread bench, read_lift_mv).
 
 The planted faults are caught: the sequencer without its reset flush (16 failed checks) and
 with two output bits swapped (538), both by logic_bench; the Miller capacitor drawn at a quarter
-of its area in sheet and layout (pm 29.4 deg at ff_hot; it fails pm and pm_core); the input
-pair's gate contacts swapped in the layout (LVS of signoff/core.toml); and the hold capacitor
-drawn at half its area (dr 65.75 dB at ff_hot_lv). The core is 120.1 x 45.5 um (`make layout`),
-5461 um2 by signoff's area figure.
+of its area in sheet and layout (pm 29.7 deg at ff_hot; it fails pm and pm_core); the input
+pair's gate contacts swapped in the layout (LVS of signoff/core.toml); the hold capacitor
+sized at half its area in the pixel's sheet and layout (ktc 202.8 uV at ff_hot); and the hold
+net left open in the pixel's layout (LVS of signoff/pixel.toml).
 
 Wall time of each bench at its slowest corner in that run, from its run folder's file times,
-eight runs sharing the cores: typ 719 s (ff_hot_lv), spread 181 s (tt), settle 176 s (tt), flow
-102 s, inl 78 s (ff_hot), lag 77 s (ff_hot_lv), model 23 s (ss_cold), droop 10 s, lvlsh 6 s, pm
-2 s, power 2 s, leak and rtl under 1 s.
+eight runs sharing the cores: typ 821 s (tt), spread 261 s (ff_hot), settle 244 s (a mismatch
+sample), lag 146 s (tt), stress 127 s (ss_cold at 3.6 V), inl 115 s (a mismatch sample), flow
+93 s, model 28 s, lvlsh 24 s, span 22 s, droop 10 s, pm and power 3 s, leak and rtl under 1 s.
 
 The crossings that the specification's ranges allow beyond the five corners (ss at -20 C and
-3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI, on
-the schematic; every bench met its limit there: doc/corners.md, with settle over 20 mismatch
-samples at ff_hot_lv (worst 75.3 ns). Headroom chain at tt and ss_cold: doc/headroom.md. Where
-the build departs from the plan, and why: doc/plan-changes.md. The review table, each finding
-with its test or run: doc/design_review.rst.
+3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI on
+the channel before the pixel was drawn: doc/corners.md. They have not been rerun on the drawn
+cells. Headroom chain at tt and ss_cold: doc/headroom.md. Where the build departs from the plan,
+and why: doc/plan-changes.md. The review table, each finding with its test or run:
+doc/design_review.rst.
 
 Known property, not a limit of the specification: the pixel compresses the light signal near
 dark (the first 0.12 of the span-bottom photocurrent moved hold 51 mV where ~76 mV is linear;
