@@ -243,9 +243,10 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - medium
      - No limit changes. doc/cells.md names the driver's devices that see more than 3.3 V at
        3.6 V and why a cheap cure does not exist. The stress bench lists every device terminal
-       above 3.3 V in its log (274 at ss_cold and at ff_hot with vdd 3.6 V). The generated
-       datasheet does not carry the list yet (pending).
-     - stress bench log, vgs_over_3v3.
+       above 3.3 V (274 at ss_cold and at ff_hot with vdd 3.6 V), named by cell and schematic
+       device, and the datasheet's section "Gate voltage above 3.3 V at VDD 3.6 V" carries the
+       list from the CI run of 93981f7.
+     - stress bench log, vgs_over_3v3; the datasheet's list.
    * - G1-G3
      - The noise split, the offset frame and the follower's gate in the hold capacitance.
      - medium

@@ -566,15 +566,18 @@ The design has no trim, so every offset given here is untrimmed."""
 STRUCTURE = """\
 Each pixel (xschem/pixel.sch) holds a diode reset, a hold reset, the sample transistor, the
 source follower and a row select on the follower's drain, all sg13_hv NMOS, and a 250 fF
-cap_cmim hold capacitor. The readout core (cell core) holds the buffer, the column sink and
-their bias diode. It is drawn in Magic (layout/core.tcl), and the runs below simulate its
-extraction (capacitance only). The other blocks are simulated as schematics."""
+cap_cmim hold capacitor, and its photodiode is the kit's dantenna, drawn in the cell. The
+readout core (cell core) holds the buffer, the column sink and their bias diode. The core, the
+column of sixteen pixels (drawn as one cell and extracted whole), the column select and the
+level shifter are drawn in Magic (layout/), and the runs below simulate their extractions
+(capacitance only). The column clamp, which keeps an over-lit read off the buffer's floor, is
+simulated from its schematic."""
 
 SOURCES = """\
-Source names the netlist of the block a row judges. The readout core's rows are "extracted", its
-Magic extraction with capacitance only, and the pixel's rows are "schematic". A row of the whole
-channel is "extracted" when the core's extraction took part, with the pixels, drivers and column
-select as schematics. "model" is the Python read-chain model (lavra/model.py), "RTL" the
+Source names the netlist of the block a row judges. "extracted" is a Magic extraction with
+capacitance only: the whole channel's rows run on the extracted core, column, column select and
+level shifters with the column clamp as a schematic, and the pixel benches on the extracted
+pixel. "model" is the Python read-chain model (lavra/model.py), "RTL" the
 sequencer's own testbench. A stretch row gates nothing. A pending row stands in signoff/pending
 with its reason and is unmet."""
 

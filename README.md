@@ -86,8 +86,9 @@ one cell), column select and level shifters, C only (Magic 8.3.629); the column 
 cell simulated from its schematic. "Extracted" below means that netlist; "model" is the Python
 read-chain model (lavra/model.py) fitted to block runs at the same corner on the same cells.
 Worst over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C)
-and ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt. doc/datasheet.md still carries
-the channel's figures from before the pixel was drawn (pending).
+and ff_hot_lv (3.0 V, 85 C); mismatch rows over 20 samples at tt. doc/datasheet.md was written by
+`make datasheet` in the same clone from this run and a `make mc` run after it (17 min), with the
+gate-voltage list above 3.3 V (F17) and the power-up behaviour of the present driver (F12).
 
 | Row | Limit | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|

@@ -36,9 +36,12 @@ The design has no trim, so every offset given here is untrimmed.
 
 Each pixel (xschem/pixel.sch) holds a diode reset, a hold reset, the sample transistor, the
 source follower and a row select on the follower's drain, all sg13_hv NMOS, and a 250 fF
-cap_cmim hold capacitor. The readout core (cell core) holds the buffer, the column sink and
-their bias diode. It is drawn in Magic (layout/core.tcl), and the runs below simulate its
-extraction (capacitance only). The other blocks are simulated as schematics.
+cap_cmim hold capacitor, and its photodiode is the kit's dantenna, drawn in the cell. The
+readout core (cell core) holds the buffer, the column sink and their bias diode. The core, the
+column of sixteen pixels (drawn as one cell and extracted whole), the column select and the
+level shifter are drawn in Magic (layout/), and the runs below simulate their extractions
+(capacitance only). The column clamp, which keeps an over-lit read off the buffer's floor, is
+simulated from its schematic.
 
 ![Readout core layout](plots/core_layout.png)
 
@@ -103,40 +106,46 @@ Each row is judged at the corners below (signoff/lavra-scan.limits.toml), and mi
 
 Every row of the specification's locked limits and the project's own rows (marked own), with the worst figure over the corners, or over the samples of a mismatch row, of the run named in the last column.
 
-Source names the netlist of the block a row judges. The readout core's rows are "extracted", its
-Magic extraction with capacitance only, and the pixel's rows are "schematic". A row of the whole
-channel is "extracted" when the core's extraction took part, with the pixels, drivers and column
-select as schematics. "model" is the Python read-chain model (lavra/model.py), "RTL" the
+Source names the netlist of the block a row judges. "extracted" is a Magic extraction with
+capacitance only: the whole channel's rows run on the extracted core, column, column select and
+level shifters with the column clamp as a schematic, and the pixel benches on the extracted
+pixel. "model" is the Python read-chain model (lavra/model.py), "RTL" the
 sequencer's own testbench. A stretch row gates nothing. A pending row stands in signoff/pending
 with its reason and is unmet.
 
 | Row | What | Limit | Worst | At | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| inl | Best-fit INL, hold node to output, over the 0.6 V hold span below the dark level | <= 1 % of span | 0.184 % of span | ss_cold | extracted | met | A |
-| settle | Read settling from the column-select edge to within 2 mV of final, into 5 pF | <= 150 ns | 65.62 ns | ss_hot | extracted | met | A |
-| read_spread | Spread (max - min) of ten consecutive reads of one pixel | <= 1 mV | 0.0429 mV | ss_hot | schematic | met | A |
-| droop | Hold-node droop over 100 us at 85 C, pixel bench | <= 2 mV | 0.004 mV | ff_hot | schematic | met | A |
-| pm | Output amplifier phase margin into 5 pF, unity gain | >= 60 deg | 68.17 deg | ff_hot_lv | extracted | met | A |
-| dr | Read-chain dynamic range: 0.6 V hold span over total rms noise referred to the hold node (model; worst corner) | >= 66 dB | 66.83 dB | ff_hot_lv | model | met | A |
+| inl | Best-fit INL, hold node to output, over the 0.6 V hold span below the dark level | <= 1 % of span | 0.1903 % of span | ss_hot | extracted | met | A |
+| settle | Read settling from the column-select edge to within 2 mV of final, into 5 pF | <= 150 ns | 68.73 ns | ff_hot | extracted | met | A |
+| read_spread | Spread (max - min) of ten consecutive reads of one pixel | <= 1 mV | - | - | extracted | unmet, not run in this report (pending: tool: the specification's row names the pixel as its cell, and signoff finds no pixel in a bench whose column is the drawn column extracted whole (read_spread, not measured). The project's row read_spread_column judges the same figure, spread.spread_mv, at every corner on that column (0.072 mV at tt, spread bench, 2026-12-23)) | A |
+| droop | Hold-node droop over 100 us at 85 C, pixel bench | <= 2 mV | 0.068 mV | ff_hot | extracted | met | A |
+| pm | Output amplifier phase margin into 5 pF, unity gain | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met | A |
+| dr | Read-chain dynamic range: 0.6 V hold span over total rms noise referred to the hold node (model; worst corner) | >= 66 dB | 67 dB | ff_hot_lv | model | met | A |
 | power | Supply power of the output amplifier and column source | <= 3 mW | 1.02 mW | tt | extracted | met | A |
-| model_inl_gap | Model INL against transistor INL at the same corner | <= 0.3 % of span | 0.0061 % of span | tt | model | met | A |
+| model_inl_gap | Model INL against transistor INL at the same corner | <= 0.3 % of span | 0.0063 % of span | tt | model | met | A |
 | function_typ | Whole channel through the sequencer at typical (make typ): reads that do not return the row asked for | <= 0 reads | 0 reads | tt | extracted | met | A |
 | function | Whole channel through the sequencer at every corner: reads that do not return the row asked for | <= 0 reads | 0 reads | all 5 | extracted | met | A |
 | logic_bench | Sequencer testbench in Icarus, reset test included: failed checks | <= 0 checks | 0 checks | tt | RTL | met | A |
 | logic_setup_slack | Sequencer through the kit's OpenROAD flow: worst setup slack over the slow and fast corners, 5 % derate | >= 0 ns | 7.246 ns | tt | OpenROAD flow | met | A |
 | logic_hold_slack | Sequencer through the kit's OpenROAD flow: worst hold slack over the slow and fast corners, 5 % derate | >= 0 ns | 0.124 ns | tt | OpenROAD flow | met | A |
 | logic_route | Sequencer through the kit's OpenROAD flow: violations left after detailed routing | <= 0 violations | 0 violations | tt | OpenROAD flow | met | A |
-| inl_mc | Best-fit INL over mismatch samples | <= 1 % of span | 0.157 % of span | tt sample 3 | extracted | met | A |
-| settle_mc | Read settling over mismatch samples | <= 150 ns | 62.85 ns | tt sample 10 | extracted | met | A |
-| inl_stretch (stretch) | Best-fit INL, stretch | <= 0.3 % of span | 0.184 % of span | ss_cold | extracted | stretch: met | A |
-| dr_stretch (stretch) | Read-chain dynamic range, stretch | >= 70 dB | 66.83 dB | ff_hot_lv | model | stretch: missed | A |
-| typ_span (own) | Whole channel: hold span from the dark to the over-lit pixel after a real frame | >= 0.6 V | 1.085 V | tt | extracted | met | A |
+| inl_mc | Best-fit INL over mismatch samples | <= 1 % of span | 0.157 % of span | tt sample 7 | extracted | met | A |
+| settle_mc | Read settling over mismatch samples | <= 150 ns | 64.66 ns | tt sample 15 | extracted | met | A |
+| inl_stretch (stretch) | Best-fit INL, stretch | <= 0.3 % of span | 0.1903 % of span | ss_hot | extracted | stretch: met | A |
+| dr_stretch (stretch) | Read-chain dynamic range, stretch | >= 70 dB | 67 dB | ff_hot_lv | model | stretch: missed | A |
+| typ_span (own) | Whole channel: hold span from the dark to the over-lit pixel after a real frame | >= 0.6 V | 1.191 V | tt | extracted | met | A |
 | typ_holds (own) | Whole channel: in-span holds out of order with their photocurrents or closer than 40 mV (design review R1) | <= 0 pixels | 0 pixels | tt | extracted | met | A |
-| span (own) | Hold span the pixel gives, dark to over-lit, after a real frame (second review, case 2) | >= 0.6 V | 0.9099 V | ss_cold | extracted | met | A |
-| lag (own) | Image lag: hold one frame after a bright frame (4 x i_bot, and over-lit) against a pixel that stayed dark (review of the first cut, F10) | <= 1 mV | 0 mV | all 5 | schematic | met | A |
-| drift (own) | Dark level's drift over 30 frames, max - min of the dark pixel's hold (review of the first cut, F10) | <= 1 mV | 0.065 mV | ss_hot | schematic | met | A |
-| leak (own) | Hold-node leakage through the pixel's own devices, one operating point (design review R4: at most 2 pA at ff_hot) | <= 2000 fA | 23.91 fA | ff_hot | schematic | met | A |
-| lvlsh (own) | Level-shifting driver: worst edge delay, input at the corner's VDDD (design review R6) | <= 10 ns | 5.33 ns | ss_hot | schematic | met | A |
+| span (own) | Hold span where the photodiode first reaches its clamp, over a light sweep through a flushed frame (review of the signed-off channel, F13; the plan's margin: 0.7 V) | >= 0.7 V | 0.7132 V | ss_cold | extracted | met | A |
+| overlight (own) | Lowest PD and hold of a pixel lit at 20 uA from the first frame on (F14: never below -0.1 V) | >= -0.1 V | 0.0489 V | ss_hot | extracted | met | A |
+| read_spread_column (own) | Spread of ten consecutive reads of one pixel, on the drawn column extracted whole | <= 1 mV | 0.0819 mV | ff_hot | extracted | met | A |
+| overlight_read (own) | Settling of the dark read that follows the read of a pixel lit at 20 uA (F14) | <= 150 ns | 72.91 ns | ff_hot | extracted | met | A |
+| stress_rail (own) | Farthest excursion of any node past either rail over a frame and reads, whole channel (F16) | <= 0.2 V | 0.1339 V | ff_hot vdd=3.6 | extracted | met | A |
+| stress_device (own) | Largest voltage between two terminals of any device over a frame and reads, less VDD (F16) | <= 0.1 V | 0.1339 V | ff_hot vdd=3.6 | extracted | unmet (pending: unmet: 0.134 V over VDD at ff_hot and 0.103 V at ss_cold with vdd 3.6 V (stress bench, 2026-12-23, limit 0.1 V): Msel of a pixel with its source (sfd, on COL) at -0.13 V while CRST's flush pulls all sixteen holds from 2.5 V to VAB through the followers' gates onto COL, which only the 5 uA sink holds at 0 V. Attempts: the driver mended (4.03 V across a device, 0.43 V over VDD, down to 0.313 V over VDD with SMP kicked by DRST), COL moved away from VRST (51 fF of coupling gone; COL had gone to -0.27 V), DRST moved to Metal5 over a VDD strap (SMP's kick gone). stress_rail is met at both corners (0.134 V)) | A |
+| lag (own) | Image lag: hold one frame after a bright frame (4 x i_bot, and over-lit) against a pixel that stayed dark (review of the first cut, F10) | <= 1 mV | 0.004 mV | ff_hot | extracted | met | A |
+| drift (own) | Dark level's drift over 30 frames after the priming frame, max - min of the dark pixel's hold (review of the first cut, F10) | <= 1 mV | 0.048 mV | ss_hot | extracted | met | A |
+| leak (own) | Hold-node leakage through the pixel's own devices, one operating point (design review R4: at most 2 pA at ff_hot) | <= 2000 fA | 23.91 fA | ff_hot | extracted | met | A |
+| ktc (own) | Sampled kT/C noise at hold, the two resets and the sample switch weighted by their charge sharing (the plan's budget: kT/C of 225 fF at 85 C) | <= 148 uV | 145.6 uV | ff_hot | model | met | A |
+| lvlsh (own) | Level-shifting driver: worst edge delay, input at the corner's VDDD (design review R6) | <= 10 ns | 5.222 ns | ss_hot | extracted | met | A |
 | pm_core | Output amplifier phase margin into 5 pF, unity gain, extracted core alone | >= 60 deg | 68.17 deg | ff_hot_lv | extracted | met | B |
 
 ## Untrimmed offsets and mismatch
@@ -145,10 +154,10 @@ Run C draws 20 mismatch samples at tt. Each sample of the offset bench (benches/
 
 | Figure | What | Mean | Sigma | Min | Max | Samples |
 |---|---|---|---|---|---|---|
-| amp_offset_mv | Buffer input offset, OUT - INP at mid-span | -1.739 mV | 2.729 mV | -8.673 mV | 3.549 mV | 20 |
-| dark_v | One pixel's dark level on COL at the sample instant | 1.242 V | 15.16 mV | 1.213 V | 1.276 V | 20 |
-| inl_mc | Best-fit INL over the 0.6 V span | 0.1526 % of span | 0.002076 % of span | 0.1486 % of span | 0.157 % of span | 20 |
-| settle_mc | Read settling to 2 mV into 5 pF | 60.18 ns | 0.9917 ns | 59.03 ns | 62.85 ns | 20 |
+| amp_offset_mv | Buffer input offset, OUT - INP at mid-span | -1.514 mV | 3.281 mV | -7.584 mV | 9.334 mV | 20 |
+| dark_v | One pixel's dark level on COL at the sample instant | 1.229 V | 13.7 mV | 1.207 V | 1.249 V | 20 |
+| inl_mc | Best-fit INL over the 0.6 V span | 0.1525 % of span | 0.002126 % of span | 0.1478 % of span | 0.157 % of span | 20 |
+| settle_mc | Read settling to 2 mV into 5 pF | 63.66 ns | 0.8778 ns | 62 ns | 64.66 ns | 20 |
 
 ## Noise and dynamic range
 
@@ -156,13 +165,13 @@ Noise figures are estimates. ngspice has no periodic noise analysis and its devi
 
 | Corner | Span (V) | Gain | kT/C PD reset (uV) | kT/C hold reset (uV) | kT/C sample (uV) | Read chain, .noise (uV) | Total at hold (uV) | DR (dB) | Ten-read range (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.085 | 0.8184 | 63.33 | 71.38 | 84.66 | 203.2 | 239.9 | 67.96 | 0.4713 |
-| ss_cold | 0.9095 | 0.8044 | 55.17 | 64.87 | 72.43 | 182.6 | 214.1 | 68.95 | 0.4123 |
-| ss_hot | 0.9293 | 0.7986 | 65.82 | 75.77 | 87.19 | 224.9 | 261.3 | 67.22 | 0.5036 |
-| ff_hot | 1.28 | 0.8302 | 73.16 | 78.82 | 99.83 | 227.8 | 270.9 | 66.91 | 0.5406 |
-| ff_hot_lv | 1.043 | 0.8156 | 73.24 | 77.3 | 100.9 | 230.5 | 273.2 | 66.83 | 0.538 |
+| tt | 1.192 | 0.8183 | 63.32 | 62.41 | 90.21 | 198.9 | 235.8 | 68.11 | 0.4594 |
+| ss_cold | 1.001 | 0.8043 | 55.5 | 57.64 | 77.04 | 179.2 | 210.8 | 69.08 | 0.403 |
+| ss_hot | 1.013 | 0.7985 | 66.03 | 67.13 | 92.62 | 220.4 | 257.0 | 67.37 | 0.4914 |
+| ff_hot | 1.4 | 0.8301 | 72.61 | 67.73 | 106.5 | 222.5 | 265.9 | 67.07 | 0.5258 |
+| ff_hot_lv | 1.13 | 0.8155 | 72.59 | 67.67 | 106.5 | 225.1 | 268.1 | 67 | 0.5233 |
 
-At tt the model gives an INL of 0.1517 % of span and its own transistor sweep of the same path 0.1578 %, a gap of 0.0061 % (row model_inl_gap).
+At tt the model gives an INL of 0.152 % of span and its own transistor sweep of the same path 0.1583 %, a gap of 0.0063 % (row model_inl_gap).
 
 ## Image lag and dark-level drift
 
@@ -170,11 +179,11 @@ A soft reset alone ends in subthreshold, so the level it reaches depends on wher
 
 | Corner | lag | drift |
 |---|---|---|
-| tt | 0 mV | 0.045 mV |
-| ss_cold | 0 mV | 0.052 mV |
-| ss_hot | 0 mV | 0.065 mV |
-| ff_hot | 0 mV | 0.04 mV |
-| ff_hot_lv | 0 mV | 0.045 mV |
+| tt | 0.002 mV | 0.033 mV |
+| ss_cold | 0.001 mV | 0.04 mV |
+| ss_hot | 0.003 mV | 0.048 mV |
+| ff_hot | 0.004 mV | 0.03 mV |
+| ff_hot_lv | 0.003 mV | 0.035 mV |
 
 Lag and drift at every corner, run A.
 
@@ -182,36 +191,70 @@ Lag and drift at every corner, run A.
 
 ![settle](plots/settle.png)
 
-*Settling of the slowest read at the corner of the worst settle row, OUT and CSEL from the CSEL edge. Run A at ss_hot, where row settle is 65.62 ns.*
+*Settling of the slowest read at the corner of the worst settle row, OUT and CSEL from the CSEL edge. Run A at ff_hot, where row settle is 68.73 ns.*
 
 ![inl](plots/inl.png)
 
-*INL residual, OUT minus its best-fit line against hold, at the corner of the worst inl row. Run A at ss_cold, where row inl is 0.184 % of span.*
+*INL residual, OUT minus its best-fit line against hold, at the corner of the worst inl row. Run A at ss_hot, where row inl is 0.1903 % of span.*
 
 ![pm](plots/pm.png)
 
-*Loop gain and phase of the buffer into 5 pF at the corner of the worst pm row, with COL at the span's top, middle and bottom. Run A at ff_hot_lv, where row pm is 68.17 deg.*
+*Loop gain and phase of the buffer into 5 pF at the corner of the worst pm row, with COL at the span's top, middle and bottom. Run A at ff_hot_lv, where row pm is 68.2 deg.*
 
 ![droop](plots/droop.png)
 
-*Hold over the 100 us hold time at the corner of the worst droop row (85 C), one pixel at the top and three at the span bottom. Run A at ff_hot, where row droop is 0.004 mV.*
+*Hold over the 100 us hold time at the corner of the worst droop row (85 C), one pixel at the top and three at the span bottom. Run A at ff_hot, where row droop is 0.068 mV.*
 
 ![typ](plots/typ.png)
 
 *The whole channel through the sequencer: the 16 holds over the priming and sampling frames, with the light changed on four rows between them, then OUT over the reads. Run A at tt, where row function_typ is 0 reads.*
+
+## Gate voltage above 3.3 V at VDD 3.6 V
+
+The kit's process specification (SG13G2 Process Specification, sections 2.4-2.6) gives the
+thick-oxide devices 3.3 V at most between gate and source, and no lifetime above it. The
+specification's supply reaches 3.6 V. The stress bench runs a frame and reads through the whole
+channel at ss_cold and ff_hot with VDD 3.6 V and lists every device whose gate is more than 3.3 V
+from its source or drain. The table names them by cell and schematic device (an extracted
+device is matched to the schematic by its gate and channel nets), with how many instances in the
+channel and the highest figure, from run A. The drivers and the pixel switches must swing their
+gates from VSS to VDD, so these devices see the whole supply. Holding them at 3.3 V would need
+extra rails or cascoded outputs in every driver for the top 0.3 V of the supply range.
+
+| Cell | Device | Instances | Highest | Corners |
+|---|---|---|---|---|
+| colclamp | men | 1 | 3.64 V | ff_hot, ss_cold |
+| colsel | msw_p | 1 | 3.73 V | ff_hot, ss_cold |
+| column | mrst_h | 16 | 3.63 V | ff_hot, ss_cold |
+| column | msel | 16 | 3.64 V | ff_hot, ss_cold |
+| lvlsh | mdrv_n | 21 | 3.62 V | ff_hot, ss_cold |
+| lvlsh | mdrv_p | 21 | 3.63 V | ff_hot, ss_cold |
+| lvlsh | mdrvb_n | 21 | 3.63 V | ff_hot, ss_cold |
+| lvlsh | mdrvb_p | 21 | 3.63 V | ff_hot, ss_cold |
+| lvlsh | mout_n | 21 | 3.69 V | ff_hot, ss_cold |
+| lvlsh | mout_p | 21 | 3.69 V | ff_hot, ss_cold |
+| lvlsh | moutb_n | 21 | 3.68 V | ff_hot, ss_cold |
+| lvlsh | moutb_p | 21 | 3.68 V | ff_hot, ss_cold |
+| lvlsh | mpd_a | 21 | 3.60 V | ff_hot, ss_cold |
+| lvlsh | mpd_b | 9 | 3.62 V | ff_hot, ss_cold |
+| lvlsh | mpu_a | 21 | 3.63 V | ff_hot, ss_cold |
+| lvlsh | mpu_b | 21 | 3.63 V | ff_hot, ss_cold |
 
 ## Power-up and supply order
 
 VDDD must come up before VDD or together with it, and rst_n must stay low until both supplies
 are up.
 
-The level shifters' input stage runs on VDDD. While VDD is up and VDDD is not, their hv latches
-have no defined input. In the review of the first cut (finding F12), VDD was ramped over 1 us
-and VDDD from 0.5 to 1.5 us with every logic input low. SMP, CRST, RSEL and CSEL then rose to
-0.66-0.93 V and DRST to 2.3-3.1 V until VDDD was up, and all fell to their off levels after.
-This does no harm to data, because the sequencer leaves reset with a flush of both resets before
-it takes any frame, so whatever charge the glitches moved is erased. These figures were taken on
-the first cut's drivers.
+The level shifters' input stage runs on VDDD. While VDD is up and VDDD is not, the NANDs that
+drive the latch's pull-downs are unpowered, so both pull-downs are off and the long PMOS
+pull-ups take both latch nodes to VDD. Both outputs of every driver then sit at VDD: the pixels'
+resets and sample switches are on, every row and the column are selected, and VRST is at VDD.
+The powerup bench (benches/powerup.spice, `signoff sim signoff/lvlsh.toml powerup`, extracted
+driver, every corner) ramps VDD over 1 us and VDDD from 0.5 to 1.5 us with IN low. OUT reaches
+2.91-3.22 V (VDD less 0.1 V at most) before VDDD is up, and every output is at its off level
+once both supplies are. No data is lost, because the sequencer leaves reset with a flush of both resets before it takes
+any frame. The first cut's drivers only rose to 0.66-0.93 V there (review of the first cut,
+F12).
 
 ## Changes from the 3 um original
 
@@ -221,10 +264,10 @@ lavra-scan brings the random-access photodiode array of "A Random Access Photodi
 |---|---|---|---|
 | Hold capacitor | A combination of capacitances, about 30 % of it diffusion, which discharged under light, faster with stronger light (section 5) | cap_cmim MIM capacitor of 250 fF between metal layers. The only diffusion on hold is one terminal each of the hold reset and the sample transistor | Less diffusion area collects fewer stray photocarriers. Hold leakage is at most 23.91 fA at 85 C (leak row, run A) |
 | Devices | 3 um CMOS, n-channel only in the cell (section 3) | n-channel only in the pixel, all thick-oxide sg13_hv_nmos. The sample transistor is 0.3/2 um | The 3.0-3.6 V supply and a reset level near VDD need thick oxide. The long sample transistor keeps the hold's leakage at 85 C low (design review R4) |
-| Anti-blooming | None in the cell (section 4) | DRST's off level is VAB = 1.2 V, so the diode reset clamps an over-lit photodiode at 0.41 V or above at 85 C (droop bench, run A) | An over-lit photodiode would forward-bias, turn the sample transistor on and drain the hold (design review R3) |
-| Reset | Diode and capacitor reset to a fixed bias, in about 50 ns with minimum-size 3 um transistors (sections 3 and 4) | Flushed reset: VRST is pulled to VAB at the start of every reset, then returns to VDD for a soft reset | A soft reset ends in subthreshold and remembers where it started, 93 mV of image lag at tt on the first cut (review of the first cut, F10). With the flush the worst lag is 0 mV and the worst drift 0.065 mV (lag and drift rows, run A) |
+| Anti-blooming | None in the cell (section 4) | DRST's off level is VAB = 1.2 V, so the diode reset clamps an over-lit photodiode at 0.43 V or above at 85 C (droop bench, run A) | An over-lit photodiode would forward-bias, turn the sample transistor on and drain the hold (design review R3) |
+| Reset | Diode and capacitor reset to a fixed bias, in about 50 ns with minimum-size 3 um transistors (sections 3 and 4) | Flushed reset: VRST is pulled to VAB at the start of every reset, then returns to VDD for a soft reset | A soft reset ends in subthreshold and remembers where it started, 93 mV of image lag at tt on the first cut (review of the first cut, F10). With the flush the worst lag is 0.004 mV and the worst drift 0.048 mV (lag and drift rows, run A) |
 | Row select | M9, the row-select transistor of each cell (section 4) | On the follower's drain, so the follower's source is the driven column | An unselected follower's floating source relaxed by 0.4 V in 100 us and moved hold 1.7-2.0 mV through its gate capacitance (review of the first cut, F1) |
-| Output amplifier | The output bus feeds an output amplifier, not described further (section 2) | Two-stage Miller buffer at unity gain into 5 pF: hv PMOS input pair, MIM Cc with an rppd nulling resistor | A read must settle to 2 mV in 150 ns into 5 pF with INL within 1 % of span. Phase margin is at least 68.17 deg at every corner (pm row, run A) |
+| Output amplifier | The output bus feeds an output amplifier, not described further (section 2) | Two-stage Miller buffer at unity gain into 5 pF: hv PMOS input pair, MIM Cc with an rppd nulling resistor | A read must settle to 2 mV in 150 ns into 5 pF with INL within 1 % of span. Phase margin is at least 68.2 deg at every corner (pm row, run A) |
 | Sequencing | Row and column decoders address the pixel. The timing diagram orders DRST, CRST and sample, and reads happen while the sample and reset switches are off (sections 2 to 4) | A sequencer (rtl/sequencer.sv) with interlocks: CRST never with SMP, SMP never with DRST, no read during a frame, one pending request with ready and valid, and a reset flush on leaving reset | A read during a frame, or a first sample of a photodiode that was never reset, gives a wrong value that looks valid (design review R1 and S1) |
 | Crosstalk | Photocarriers diffusing from lit diodes discharged their neighbours. Guard rings or separate wells were proposed (sections 5 and 6) | Not addressed yet. The photodiode is a bench model and the pixel has no layout | A guard-ringed pixel layout is later work |
 
@@ -234,6 +277,6 @@ Every figure above names one of these runs. The commit is the tree's at generati
 
 | Run | Command | Configuration | Folder | Verdict | Not applicable | Date | Commit |
 |---|---|---|---|---|---|---|---|
-| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF PASS | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-23 06:28 UTC | a1476f2 |
-| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-23 06:09 UTC | a1476f2 |
-| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-23 06:37 UTC | a1476f2 |
+| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF OPEN | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-23 22:21 UTC | 93981f7 modified |
+| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-23 21:47 UTC | 93981f7 modified |
+| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-23 22:39 UTC | 93981f7 modified |
