@@ -53,10 +53,19 @@ Vl_csel l_csel 0 pwl(0 0
 set num_threads=1
 * step ceiling 20 ns so the 100 us idle runs fast; 2 ns moved settle_ns by under 0.3 ns
 tran 1n $&t_stop 0 20n uic
+* preset to -1, so a failed measure stops the bench instead of keeping an old value
+let dark = -1
+let lit = -1
+let mid = -1
+let bottom = -1
 meas tran dark find v(xch.xcol.xpix0_hold) at=$&t_meas > /dev/null
 meas tran lit find v(xch.xcol.xpix1_hold) at=$&t_meas > /dev/null
 meas tran mid find v(xch.xcol.xpix2_hold) at=$&t_meas > /dev/null
 meas tran bottom find v(xch.xcol.xpix3_hold) at=$&t_meas > /dev/null
+if (dark < 0) | (lit < 0) | (mid < 0) | (bottom < 0)
+  echo "ERROR: settle: a hold measure failed"
+  quit 2
+end
 let span = dark - lit
 echo "hold_dark_v = $&dark"
 echo "hold_mid_v = $&mid"

@@ -204,6 +204,20 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
 
 ## Stress bench and the drawn column
 
+- **The span bench stopped at ss_hot.** First clean-clone CI run of 6c31b32: span at ss_hot and
+  ff_hot_lv ran into signoff's time-out, and with the photodiodes started at VAB the run at
+  ss_hot ended in 'timestep too small' at 15.9 ns on pixel 15's dantenna. Cause: the over-light
+  pixel, lit at 20 uA from t = 0, pulled its PD through the dantenna's breakdown step while the
+  supplies ramped, before any reset held it. Fix: that pixel is lit at 200 ns, inside the
+  power-up flush and before the first frame, from which the over-light minimum is taken. span
+  met at every corner (0.713 V at ss_cold) and overlight 0.049 V at ss_hot, CI run of 93981f7.
+- **The model's read path forced a dead node.** Same first CI run: model_inl_gap 983 % at tt and
+  dr 65.12 dB at ff_hot_lv. Cause: with the column extracted whole, pixel 0's hold is the net
+  xpix0_hold, and the command bench's deck still forced xcol.xpix0.hold, a new node that moved
+  nothing, so COL stood still through the sweep and the noise deck read no follower. Fix: the
+  deck forces xcol.xpix0_hold, and the model now stops when its sweep does not move COL.
+  model_inl_gap 0.0063 % and dr 67.00 dB at ff_hot_lv, CI run of 93981f7.
+
 - **COL kicked below ground by the flushed reset.** stress bench, ss_cold at VDD 3.6 V, column
   extracted whole: COL went to -0.27 V when VRST fell from VDD to VAB. Cause: VRST's Metal2 ran
   0.48 um from COL over the whole column, 51 fF into a line that only the 5 uA sink holds at
