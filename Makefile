@@ -6,14 +6,14 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON     ?= python3
 CONFIG     := signoff/lavra-scan.toml
-CELLS      := pixel lvlsh colsel amp colsrc core colclamp
+CELLS      := pixel lvlsh colsel amp colsrc core colclamp ramp comparator refrow
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 # transistor benches of the rows (typ apart)
 BENCHES    := inl settle spread droop leak lag pm power lvlsh
 JOBS       ?= $(shell nproc)
 # drawn cells, each with layout/CELL.tcl and signoff/CELL.toml
-DRAWN      := core colsel lvlsh pixel column
+DRAWN      := core colsel lvlsh pixel column colclamp
 DRAWN_GDS  := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists pydeps typ corners mc layout model datasheet test pytest signoff clean
@@ -46,7 +46,7 @@ corners: pydeps netlists rtl $(DRAWN_GDS)
 
 # mismatch, 20 samples at typical (one command: signoff sim empties its folder)
 mc: pydeps netlists $(DRAWN_GDS)
-	signoff sim $(CONFIG) inl settle offset --corner tt --samples 20 -j $(JOBS) --out build/signoff/mc
+	signoff sim $(CONFIG) inl settle offset offset_frame --corner tt --samples 20 -j $(JOBS) --out build/signoff/mc
 	@cat build/signoff/mc/spec/table.md
 
 # read-chain model at every corner
@@ -67,7 +67,7 @@ build/signoff/mc/spec/values.csv:
 pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, then the channel
+# drawn cells, then the channel
 signoff: pydeps netlists rtl $(DRAWN_GDS)
 	@echo "signoff/pending (items not met or not built yet):"; \
 	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none"; fi

@@ -51,8 +51,8 @@ Vl_csel l_csel 0 pwl(0 0
 .save v(xch.xcol.xpix0_hold) v(xch.xcol.xpix1_hold) v(xch.xcol.xpix2_hold) v(xch.xcol.xpix3_hold) v(out) v(l_csel)
 .control
 set num_threads=1
-* step ceiling 20 ns so the 100 us idle runs fast; 2 ns moved settle_ns by under 0.3 ns
-tran 1n $&t_stop 0 20n uic
+* step ceiling 100 ns so the 100 us idle runs fast; 20 ns moved settle_ns by 0.15 ns at tt
+tran 1n $&t_stop 0 100n uic
 * preset to -1, so a failed measure stops the bench instead of keeping an old value
 let dark = -1
 let lit = -1

@@ -7,7 +7,7 @@ typ: the whole channel at typical through the sequencer
 .include benches/typ_host.spice
 .include benches/channel_fixture.spice
 * sequencer on the channel's logic inputs
-Xseq clk rst_n frame rd a0 a1 a2 a3 l_drst l_crst l_smp
+Xseq clk rst_n frame rd a0 a1 a2 a3 offset m0 m1 n0 n1 n2 n3 l_drst l_crst l_smp
 + l_rsel0 l_rsel1 l_rsel2 l_rsel3 l_rsel4 l_rsel5 l_rsel6 l_rsel7
 + l_rsel8 l_rsel9 l_rsel10 l_rsel11 l_rsel12 l_rsel13 l_rsel14 l_rsel15
 + l_csel ready valid l_flush sequencer

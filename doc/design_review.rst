@@ -218,10 +218,16 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
    * - F15
      - The read chain's noise is 54 % over its plan budget; dr has 0.83 dB of margin.
      - medium
-     - Not in this change: it is the next piece of work (noise by schematic device, the
-       follower, sink, select and buffer resized). dr is 66.83 dB at ff_hot_lv with the drawn
-       photodiode (model bench, 2026-12-23), unchanged.
-     - model bench, rows dr and dr_stretch (missed, printed).
+     - The model bench now names every source by its schematic device, thermal and flicker apart,
+       with the plan's groups (Read noise by device in the datasheet): at ff_hot_lv the follower
+       gives 110 uV at hold, the sink with its bias diode 125, the buffer 143 and the select
+       48 uV (model bench, 2026-12-24). Three redesigns were run on the schematic (doc/failures.md,
+       Read noise): an NBIAS filter with a halved bandwidth gave 67.75 dB with settle at 132 ns;
+       a 10 um2 follower at 10 uA, a filtered sink and a doubled buffer input stage gave
+       69.11 dB; a wider select and a larger Cc on top gave 69.56 dB with settle at 113 ns. None
+       reaches 70 dB inside the settle and power limits, so none is drawn; dr stays 67.00 dB.
+     - model bench, rows dr and dr_stretch (missed, printed); the noise table and groups in its
+       log.
    * - F16
      - The level shifters' latch nodes leave the rails on every edge: down to -0.53 V, and 4.13 V
        across a device at ss with VDD 3.6 V.
@@ -230,11 +236,12 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
        pull-downs make before they break, a long NMOS slows their release, and small inverters
        isolate the latch from the output devices. Extracted alone it keeps every node within
        0.107 V of its rails and 3.69 V across a device at ss, -20 C, 3.6 V (lvlsh bench). In the
-       channel the drivers are no longer the worst nodes. What is left is COL and the followers'
-       sfd at -0.103 V (ss_cold, 3.6 V) and -0.134 V (ff_hot) while CRST's flush pulls every hold
-       down, so Msel sees 3.73 V: stress_rail met, stress_device missed by 34 mV (stress bench,
-       2026-12-23, pending with its attempts). COL's coupling to VRST and SMP's to DRST, which
-       had set the figure at 0.313-0.351 V, are removed in the column's layout.
+       channel the drivers are no longer the worst nodes. COL's coupling to VRST and SMP's to
+       DRST, which had set the figure at 0.313-0.351 V, are removed in the column's layout. CRST's
+       flush then still pulled every hold down at once and COL with them (-0.134 V at ff_hot,
+       3.73 V across an off Msel); the column clamp now holds COL through CRST as well, and the
+       stress bench gives 0.081 V over VDD at ff_hot and 0.091 V at ss_cold with 3.6 V
+       (2026-12-24): stress_rail and stress_device met.
      - signoff/lvlsh.toml (rows lvlsh_delay and lvlsh_excursion, extracted cell); stress bench
        at ff_hot and at ss_cold with vdd 3.6 V, rows stress_rail and stress_device.
    * - F17
@@ -247,13 +254,35 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
        device, and the datasheet's section "Gate voltage above 3.3 V at VDD 3.6 V" carries the
        list from the CI run of 93981f7.
      - stress bench log, vgs_over_3v3; the datasheet's list.
-   * - G1-G3
-     - The noise split, the offset frame and the follower's gate in the hold capacitance.
+   * - G1
+     - The noise split left out devices that already use the room it leaves.
      - medium
-     - The next piece of work (read noise to 70 dB and the read modes). The hold capacitance of the
-       drawn pixel is split in doc/cells.md (MIM 252 fF typical, follower gate about 9 fF,
-       junctions 0.24 fF, wiring 7 fF), from its extraction.
-     - model bench; the drawn pixel's extraction.
+     - Every device is counted in a group (follower, sink with its bias diode, buffer, select) or
+       in the remainder, and the groups must add up to the .noise total within 1 %, or the bench
+       stops. The extracted netlist's devices are matched to the schematic's by their nets and
+       sizes (fingers summed, layout dummies named as such), and an unmatched one stops it
+       (lavra.netlist.match_devices, with tests).
+     - model bench at every corner; tests/test_netlist.py and tests/test_model.py.
+   * - G2
+     - An offset frame of CRST alone does not remove a signal frame's dark offset.
+     - medium
+     - The sequencer's offset frame is a zero-integration frame: DRST with its flush, 40 ns, then
+       CRST, SMP and DRST as in any frame. typ runs one at every corner: its holds lie within
+       1 mV of the dark row's hold. The offset_frame bench under make mc (20 samples at tt):
+       a dark read minus its offset read is 0.042 mV sigma over 20 x 16 pixels (12.3 mV raw);
+       the sixteen-pixel INL against light is 3.66 % before and 2.49 % after subtraction (mean),
+       because in-span pixels keep only 65-75 % of their dark offset (doc/failures.md, Offset
+       frame).
+     - Icarus bench (offset-frame timing and interlocks); typ (offset_hold_spread_mv,
+       offset_dark_shift_mv, hold_errors); make mc, bench offset_frame.
+   * - G3
+     - Growing the follower changes the hold capacitance and the full well.
+     - medium
+     - The follower is not grown: the redesigns that grew it to 10 um2 (schematic runs) moved
+       c_hold from 230 to 240 fF and are not drawn. The hold capacitance of the drawn pixel is
+       split in doc/cells.md (MIM 252 fF typical, follower gate about 9 fF, junctions 0.24 fF,
+       wiring 7 fF), from its extraction.
+     - model bench (c_hold_ff); the drawn pixel's extraction.
    * - H1
      - Every photodiode couples onto hold in the drawn pixel (0.21 fF own, 0.195 fF from the pixel
        above); droop_pixel 1.56 mV at ff_hot, about 3 mV under a lit neighbour.
@@ -269,11 +298,14 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
    * - H2
      - An over-lit read lands on the buffer's floor and settles in 137.6 ns at ss_hot.
      - high
-     - A column clamp (xschem/colclamp.sch): a follower matched to the pixel's, gate at VDD/3,
-       enabled by CSEL. The read from dark to the over-lit pixel takes 41-67 ns at every corner
-       with OUT at 0.118-0.462 V (settle bench, 2026-12-23); the span-bottom read moves at most
-       0.29 mV. The clamp is not drawn yet (pending).
-     - settle bench at every corner (out_overlit_v printed, row settle), settle_mc, inl rows.
+     - A column clamp (xschem/colclamp.sch, drawn in layout/colclamp.tcl): a follower matched to
+       the pixel's, gate at VDD/3, enabled by CSEL and by CRST. The read from dark to the over-lit
+       pixel settles within the settle row at every corner with OUT of the over-lit read
+       printed (settle bench); the clamp's own configuration judges the floor it holds
+       (colclamp_floor, at least 0.1 V: 0.102 V at ss_cold). A higher clamp level bent the span
+       bottom (inl 0.357 % at ss_hot) and was dropped.
+     - settle bench at every corner (out_overlit_v printed, row settle), settle_mc, inl rows;
+       signoff/colclamp.toml.
    * - H3
      - The whole-channel run stalls in the power-up at tt and ss_hot with drawn cells.
      - high

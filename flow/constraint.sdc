@@ -2,7 +2,8 @@
 set clk_period 20.0
 create_clock -name clk -period $clk_period [get_ports {in_i[0]}]
 
-set inputs [get_ports {in_i[1] in_i[2] in_i[3] in_i[4] in_i[5] in_i[6] in_i[7]}]
+set inputs [get_ports {in_i[1] in_i[2] in_i[3] in_i[4] in_i[5] in_i[6] in_i[7] in_i[8] in_i[9]
+  in_i[10] in_i[11] in_i[12] in_i[13] in_i[14]}]
 set outputs [get_ports {out_o[*]}]
 
 # host side

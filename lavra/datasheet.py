@@ -1,4 +1,5 @@
-"""Writes doc/datasheet.md and its plots from the last sign-off runs (make datasheet)."""
+"""Writes doc/datasheet.md and its plots from the last sign-off runs and the template beside
+this file (make datasheet)."""
 import argparse
 import csv
 import fnmatch
@@ -14,13 +15,16 @@ from pathlib import Path
 
 import numpy as np
 
+from lavra.model import BURST_COUNTS, T_BURST, V_SPAN, dynamic_range_db
+
 CONFIG = "signoff/lavra-scan.toml"
 CORE_CONFIG = "signoff/core.toml"
 OUTPUT = Path("doc/datasheet.md")
 PLOT_DIR = Path("doc/plots")
-PLOTS = ["settle", "inl", "pm", "droop", "typ"]
+# each plot is drawn at the corner of its row's worst figure
+PLOTS = {"settle": "settle", "inl": "inl", "pm": "pm", "droop": "droop", "typ": "function_typ"}
 MC_SAMPLES = 20
-ORIGINAL = "A Random Access Photodiode Array for Intelligent Image Capture"
+TEMPLATE = Path(__file__).with_name("datasheet_template.md")
 
 
 class DatasheetError(RuntimeError):
@@ -248,6 +252,68 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+# ---- the template ----
+
+PLACEHOLDER = re.compile(r"\$\{([a-z_][a-z0-9_]*)\}")
+FRAGMENT = re.compile(r"^<!-- ([a-z_]+) -->\n", re.MULTILINE)
+
+
+class Template:
+    """The datasheet's prose: named fragments, each with ${name} fields for figures and tables.
+
+    The file is a list of fragments, each opened by a line `<!-- name -->`; "datasheet" is the
+    document and the others are sentences that only some runs need."""
+
+    def __init__(self, fragments, source="template"):
+        self.fragments = fragments
+        self.source = source
+
+    @classmethod
+    def load(cls, path=TEMPLATE):
+        try:
+            text = Path(path).read_text()
+        except OSError as exc:
+            raise DatasheetError(f"{path}: not readable ({exc})") from exc
+        return cls.parse(text, str(path))
+
+    @classmethod
+    def parse(cls, text, source="template"):
+        parts = FRAGMENT.split(text)
+        if parts[0].strip():
+            raise DatasheetError(f"{source}: text before the first <!-- name --> line")
+        fragments = {}
+        for name, body in zip(parts[1::2], parts[2::2]):
+            if name in fragments:
+                raise DatasheetError(f"{source}: fragment {name} given twice")
+            body = body.strip("\n")
+            if "${" in PLACEHOLDER.sub("", body):
+                raise DatasheetError(f"{source}: fragment {name} has a malformed ${{...}} field")
+            fragments[name] = body
+        if "datasheet" not in fragments:
+            raise DatasheetError(f"{source}: no datasheet fragment")
+        return cls(fragments, source)
+
+    def fields(self, fragment):
+        return set(PLACEHOLDER.findall(self.fragments[fragment]))
+
+    def fill(self, fragment, /, **values):
+        """The fragment with every field replaced; a field left over, a value that no field
+        takes, or an empty value stops the generator."""
+        if fragment not in self.fragments:
+            raise DatasheetError(f"{self.source}: no fragment {fragment}")
+        wanted = self.fields(fragment)
+        if wanted - values.keys():
+            raise DatasheetError(f"{self.source}: {fragment}: no value for "
+                                 + ", ".join(sorted(wanted - values.keys())))
+        if values.keys() - wanted:
+            raise DatasheetError(f"{self.source}: {fragment}: no field for "
+                                 + ", ".join(sorted(values.keys() - wanted)))
+        for key, value in values.items():
+            if not isinstance(value, str) or not value.strip():
+                raise DatasheetError(f"{self.source}: {fragment}: {key} is empty ({value!r})")
+        return PLACEHOLDER.sub(lambda m: values[m.group(1)], self.fragments[fragment])
+
+
 # ---- results ----
 
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+?)(?: on the \w+)?:")
@@ -340,9 +406,9 @@ def stats(values):
             "min": values.min(), "max": values.max()}
 
 
-def offset_samples(mc, names):
-    """Each figure of the offset bench over make mc's samples, and the samples that printed none."""
-    folders = sorted((mc.folder / "spec" / "offset").glob("tt_sample_*"),
+def offset_samples(mc, names, bench="offset"):
+    """Each figure of a bench over make mc's samples, and the samples that printed none."""
+    folders = sorted((mc.folder / "spec" / bench).glob("tt_sample_*"),
                      key=lambda p: int(p.name.rsplit("_", 1)[1]))
     out = {name: [] for name in names}
     silent = []
@@ -388,6 +454,30 @@ def mc_lines(mc):
     return lines, silent
 
 
+OFFSET_FRAME_FIGURES = [
+    # name, what, unit and scale of mean, min and max, unit and scale of sigma
+    ("offset_spread_mv", "Offset reads, sigma over the 16 pixels", "mV", 1.0, "mV", 1.0),
+    ("dmo_spread_mv", "Dark read minus offset read, sigma over the 16 pixels", "mV", 1.0, "mV", 1.0),
+    ("inl_raw_pct", "Best-fit INL of 16 lit pixels against light", "%", 1.0, "%", 1.0),
+    ("inl_sub_pct", "The same after subtracting each offset read", "%", 1.0, "%", 1.0),
+]
+
+
+def offset_frame_lines(mc):
+    """The offset_frame bench over make mc's samples: a line a figure, the pooled dark minus
+    offset of every pixel of every sample, and the samples that printed none."""
+    names = [f[0] for f in OFFSET_FRAME_FIGURES] + [f"dmo{k}_mv" for k in range(16)]
+    samples, silent = {}, []
+    if (mc.folder / "spec" / "offset_frame").is_dir():
+        samples, silent = offset_samples(mc, names, bench="offset_frame")
+    lines = [_stat_line(name, what, samples.get(name, []), unit, scale, s_unit, s_scale)
+             for name, what, unit, scale, s_unit, s_scale in OFFSET_FRAME_FIGURES]
+    pooled = [v for k in range(16) for v in samples.get(f"dmo{k}_mv", [])]
+    lines.append(_stat_line("dmo_mv", "Dark read minus offset read, every pixel of every sample",
+                            pooled, "mV", 1.0, "mV", 1.0))
+    return lines, silent
+
+
 # ---- model ----
 
 MODEL_COLUMNS = [
@@ -422,6 +512,188 @@ def model_lines(run, corners, pending):
             inl = {k: figures.get(k)
                    for k in ("inl_model_pct", "inl_transistor_pct", "inl_gap_pct")}
     return lines, inl, missing
+
+
+# ---- read noise by device ----
+
+# the read chain's noise budget at hold, by group, at the worst corner
+NOISE_BUDGET_UV = {"follower": 60, "sink": 50, "buffer": 70, "select": 30}
+READ_CHAIN_BUDGET_UV = 110
+NOISE_GROUPS = [
+    ("follower", "Source follower"),
+    ("sink", "Column sink and its bias diode"),
+    ("buffer", "Buffer"),
+    ("select", "Column select"),
+    ("rest", "Rest"),
+]
+NOISE_HEADER = re.compile(r"^read chain \.noise, ([0-9.e+-]+) Hz to ([0-9.e+-]+) Hz, "
+                          r"at hold \(uV\), by schematic device:$")
+NOISE_COLUMNS = ["group", "cell", "device", "thermal", "flicker", "total"]
+NOISE_LINE = re.compile(r"^  (\w+) +(\w+) +(\w+) +(\d+\.\d+) +(\d+\.\d+) +(\d+\.\d+)$")
+NOISE_END = "  (devices under 0.5 uV are left out of the lines, not the sums)"
+ROUNDING_UV = 0.015   # three figures printed to 0.01 uV
+
+
+@dataclass
+class NoiseLine:
+    group: str
+    cell: str
+    device: str
+    thermal: float
+    flicker: float
+    total: float
+
+
+def noise_table(log):
+    """The model bench's read-chain noise at hold by schematic device: ((f_low, f_high), lines).
+
+    A missing, doubled or garbled table, a group outside the plan's, a device given twice or a
+    total that is not the rms sum of its thermal and flicker parts stops the generator."""
+    path = Path(log)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    lines = [line.rstrip() for line in path.read_text(errors="replace").splitlines()]
+    starts = [i for i, line in enumerate(lines) if line.startswith("read chain .noise")]
+    if len(starts) != 1:
+        raise DatasheetError(f"{path}: {len(starts)} read-noise tables, expected one")
+    start = starts[0]
+    header = NOISE_HEADER.match(lines[start])
+    if not header:
+        raise DatasheetError(f"{path}: unreadable title {lines[start]!r}")
+    try:
+        band = (float(header.group(1)), float(header.group(2)))
+    except ValueError as exc:
+        raise DatasheetError(f"{path}: unreadable band in {lines[start]!r}") from exc
+    if start + 1 >= len(lines) or lines[start + 1].split() != NOISE_COLUMNS:
+        raise DatasheetError(f"{path}: the read-noise table has no column line")
+    groups = [name for name, _ in NOISE_GROUPS]
+    out, seen = [], set()
+    for line in lines[start + 2:]:
+        if line == NOISE_END:
+            break
+        match = NOISE_LINE.match(line)
+        if not match:
+            raise DatasheetError(f"{path}: unreadable line {line!r} in the read-noise table")
+        group, cell, device = match.group(1, 2, 3)
+        thermal, flicker, total = (float(x) for x in match.group(4, 5, 6))
+        if group not in groups:
+            raise DatasheetError(f"{path}: group {group} of {cell} {device} is none of the plan's")
+        if (cell, device) in seen:
+            raise DatasheetError(f"{path}: {cell} {device} given twice")
+        seen.add((cell, device))
+        if abs(math.hypot(thermal, flicker) - total) > ROUNDING_UV:
+            raise DatasheetError(f"{path}: {cell} {device}: total {total} is not the rms sum of "
+                                 f"{thermal} and {flicker}")
+        out.append(NoiseLine(group, cell, device, thermal, flicker, total))
+    else:
+        raise DatasheetError(f"{path}: the read-noise table has no end line")
+    if not out:
+        raise DatasheetError(f"{path}: the read-noise table has no device")
+    return band, out
+
+
+def hertz(value):
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+        if value >= scale:
+            return f"{value / scale:.3g} {prefix}Hz"
+    return f"{value:.3g} Hz"
+
+
+def read_noise_fields(root, run):
+    """The read-noise section's fields, from the model bench's log at the corner of the worst dr;
+    None when row dr has no figure at all, which the Results table already shows."""
+    rows = {row["name"]: row for row in spec_rows(root)}
+    for name in ("dr", "dr_stretch", "ktc"):
+        if name not in rows:
+            raise DatasheetError(f"no row {name}")
+    found = worst(rows["dr"], run.values)
+    if found is None:
+        return None
+    dr_worst, corner = found
+    folder = run_folder(run, "model", corner)
+    log = folder / "command.log"
+    band, lines = noise_table(log)
+    figures = bench_figures(folder)
+    groups = [name for name, _ in NOISE_GROUPS]
+    need = ([f"noise_{g}_uv" for g in groups] + ["read_noise_uv", "ktc_uv", "noise_uv", "dr_db"]
+            + [f"burst_{n}_{part}_uv" for n in BURST_COUNTS for part in ("thermal", "flicker")]
+            + [f"dr_avg_{n}_db" for n in BURST_COUNTS])
+    missing = [name for name in need if name not in figures]
+    if missing:
+        raise DatasheetError(f"{log}: no {', '.join(missing)}")
+
+    # the lines, the groups and the figures must tell the same story
+    for group in groups:
+        listed = math.sqrt(sum(line.total ** 2 for line in lines if line.group == group))
+        if listed > figures[f"noise_{group}_uv"] + ROUNDING_UV:
+            raise DatasheetError(f"{log}: the {group} lines add up to {listed:.2f} uV, more than "
+                                 f"noise_{group}_uv")
+    summed = math.sqrt(sum(figures[f"noise_{g}_uv"] ** 2 for g in groups))
+    if abs(summed - figures["read_noise_uv"]) > 0.011 * figures["read_noise_uv"]:
+        raise DatasheetError(f"{log}: the groups add up to {summed:.2f} uV, read_noise_uv is "
+                             f"{figures['read_noise_uv']}")
+    single = math.hypot(figures["burst_1_thermal_uv"], figures["burst_1_flicker_uv"])
+    if abs(single - figures["read_noise_uv"]) > 0.03 * figures["read_noise_uv"]:
+        raise DatasheetError(f"{log}: a burst of one gives {single:.2f} uV, a read "
+                             f"{figures['read_noise_uv']} uV")
+    if abs(figures["dr_db"] - dr_worst) > 0.006:
+        raise DatasheetError(f"{log}: dr_db = {figures['dr_db']}, run {run.key}'s values.csv "
+                             f"has {dr_worst} at {corner}")
+
+    device_lines = [[line.group, line.cell, line.device, f"{line.thermal:.2f}",
+                     f"{line.flicker:.2f}", f"{line.total:.2f}"] for line in lines]
+    ktc_budget = rows["ktc"]["max"]
+    total_budget = math.hypot(READ_CHAIN_BUDGET_UV, ktc_budget)
+
+    def share(value, budget):
+        return f"{100 * value / budget:.0f} %"
+
+    group_lines = []
+    for group, label in NOISE_GROUPS:
+        value = figures[f"noise_{group}_uv"]
+        devices, cell = [], None
+        for line in (line for line in lines if line.group == group):
+            devices.append(line.device if line.cell == cell else f"{line.cell} {line.device}")
+            cell = line.cell
+        budget = NOISE_BUDGET_UV.get(group)
+        group_lines.append([label, ", ".join(devices) or "-", with_unit(value, "uV"),
+                            with_unit(budget, "uV") if budget else "-",
+                            share(value, budget) if budget else "-"])
+    group_lines += [
+        ["Read chain", "every group above", with_unit(figures["read_noise_uv"], "uV"),
+         with_unit(READ_CHAIN_BUDGET_UV, "uV"),
+         share(figures["read_noise_uv"], READ_CHAIN_BUDGET_UV)],
+        ["kT/C", "photodiode reset, hold reset, sample switch", with_unit(figures["ktc_uv"], "uV"),
+         with_unit(ktc_budget, "uV"), share(figures["ktc_uv"], ktc_budget)],
+        ["Total at hold", "read chain and kT/C", with_unit(figures["noise_uv"], "uV"),
+         with_unit(total_budget, "uV"), share(figures["noise_uv"], total_budget)],
+    ]
+    burst_lines = []
+    for count in BURST_COUNTS:
+        thermal = figures[f"burst_{count}_thermal_uv"]
+        flicker = figures[f"burst_{count}_flicker_uv"]
+        burst_lines.append([str(count), with_unit(thermal, "uV"), with_unit(flicker, "uV"),
+                            with_unit(math.hypot(thermal, flicker), "uV"),
+                            with_unit(figures[f"dr_avg_{count}_db"], "dB")])
+    return {
+        "noise_corner": corner,
+        "noise_band": f"{hertz(band[0])} to {hertz(band[1])}",
+        "noise_device_table": table(["Group", "Cell", "Device", "Thermal (uV)", "Flicker (uV)",
+                                     "Total (uV)"], device_lines),
+        "noise_group_table": table(["Group", "Devices", "At hold", "Budget", "Of budget"],
+                                   group_lines),
+        "noise_dr": with_unit(figures["dr_db"], "dB"),
+        "dr_limit": with_unit(rows["dr"]["min"], rows["dr"].get("unit", "")),
+        "noise_budget_total": with_unit(total_budget, "uV"),
+        "noise_budget_dr": with_unit(dynamic_range_db(V_SPAN, total_budget * 1e-6), "dB"),
+        "dr_stretch_limit": with_unit(rows["dr_stretch"]["min"],
+                                      rows["dr_stretch"].get("unit", "")),
+        "burst_spacing": f"{T_BURST * 1e9:.3g} ns",
+        "burst_flicker_corner": hertz(1 / (max(BURST_COUNTS) * T_BURST)),
+        "burst_largest": str(max(BURST_COUNTS)),
+        "burst_table": table(["Samples", "Thermal at hold", "Flicker at hold", "Read chain at hold",
+                              "DR"], burst_lines),
+    }
 
 
 # ---- pins and conditions, from the sources ----
@@ -521,81 +793,7 @@ def spice_unit(text, unit):
     return f"{match.group(1)} {match.group(2)}{unit}"
 
 
-# ---- the document ----
-
-BLOCK_DIAGRAM = """\
- host --clk rst_n frame rd addr[3:0]--> [sequencer] --ready valid--> host
-                                             |  flush drst crst smp rsel[15:0] csel (0/VDDD)
-                                             v
-                      +-------------- [lvlsh x21] (0/VDD; DRST and VRST low at VAB)
-                      |                      |
-                      | DRST CRST SMP        | CSEL
-                      | RSEL[15:0] VRST      |
-                      v                      v
- PD0..15 --> [column, 16 pixels] --COL--> [colsel] --BUS--> [core: amp] --OUT--> 5 pF
-                      |                    15 idle colsel on BUS
-                      +---- [core: colsrc 5 uA] <--- IBIAS 10 uA"""
-
-HOST_PORTS = [
-    ["clk", "in", "50 MHz clock"],
-    ["rst_n", "in", "Reset, low active. On release the sequencer flushes DRST and CRST for 400 ns "
-                    "(VRST at VAB for the first 160 ns) before it takes any request"],
-    ["frame", "in", "Asks for a frame: CRST 200 ns, SMP 200 ns, DRST 400 ns, 40 ns gaps"],
-    ["rd, addr[3:0]", "in", "Asks for a read of row addr: RSEL, CSEL 100 ns later for 200 ns"],
-    ["ready", "out", "High while the one-request slot is free"],
-    ["valid", "out", "High while OUT holds the settled read (from CSEL + 160 ns)"],
-]
-
-DESCRIPTION = """\
-lavra-scan is a random-access pixel readout channel on IHP SG13G2 for a region-of-interest
-machine-vision sensor. It runs from a 3.0 to 3.6 V supply over -20 to 85 C. A column of 16
-n-channel sample-and-hold pixels shares one column current sink. Level-shifting drivers run the
-pixel gates, a transmission-gate column select puts the column on an output bus, and a
-two-stage Miller buffer drives 5 pF at unity gain. A SystemVerilog sequencer runs the frames and
-the host's reads.
-
-Sampling is kept apart from reading. In a frame the hold capacitor is reset, the photodiode's
-charge is shared onto it through the sample transistor, and the photodiode is reset for the next
-integration. A read selects one row, whose source follower drives the column, and the buffer
-copies the column to OUT. The host can read a pixel as often as it likes until the next frame
-samples it again. For example, `make typ` takes a priming frame and a sampling frame, then reads
-row 5, row 2 and row 5 three more times.
-
-The design has no trim, so every offset given here is untrimmed."""
-
-STRUCTURE = """\
-Each pixel (xschem/pixel.sch) holds a diode reset, a hold reset, the sample transistor, the
-source follower and a row select on the follower's drain, all sg13_hv NMOS, and a 250 fF
-cap_cmim hold capacitor, and its photodiode is the kit's dantenna, drawn in the cell. The
-readout core (cell core) holds the buffer, the column sink and their bias diode. The core, the
-column of sixteen pixels (drawn as one cell and extracted whole), the column select and the
-level shifter are drawn in Magic (layout/), and the runs below simulate their extractions
-(capacitance only). The column clamp, which keeps an over-lit read off the buffer's floor, is
-simulated from its schematic."""
-
-SOURCES = """\
-Source names the netlist of the block a row judges. "extracted" is a Magic extraction with
-capacitance only: the whole channel's rows run on the extracted core, column, column select and
-level shifters with the column clamp as a schematic, and the pixel benches on the extracted
-pixel. "model" is the Python read-chain model (lavra/model.py), "RTL" the
-sequencer's own testbench. A stretch row gates nothing. A pending row stands in signoff/pending
-with its reason and is unmet."""
-
-POWER_UP = """\
-VDDD must come up before VDD or together with it, and rst_n must stay low until both supplies
-are up.
-
-The level shifters' input stage runs on VDDD. While VDD is up and VDDD is not, the NANDs that
-drive the latch's pull-downs are unpowered, so both pull-downs are off and the long PMOS
-pull-ups take both latch nodes to VDD. Both outputs of every driver then sit at VDD: the pixels'
-resets and sample switches are on, every row and the column are selected, and VRST is at VDD.
-The powerup bench (benches/powerup.spice, `signoff sim signoff/lvlsh.toml powerup`, extracted
-driver, every corner) ramps VDD over 1 us and VDDD from 0.5 to 1.5 us with IN low. OUT reaches
-2.91-3.22 V (VDD less 0.1 V at most) before VDDD is up, and every output is at its off level
-once both supplies are. No data is lost, because the sequencer leaves reset with a flush of both resets before it takes
-any frame. The first cut's drivers only rose to 0.66-0.93 V there (review of the first cut,
-F12)."""
-
+# ---- stress ----
 
 GATE_LINE = re.compile(r"^post: over 3\.3 V: (\S+) (\S+), (\d+) devices, up to ([0-9.]+) V$")
 
@@ -627,74 +825,6 @@ def gate_voltage_lines(run):
             for (cell, device), (count, volts, corners) in sorted(found.items())]
 
 
-GATE_VOLTAGE = """\
-The kit's process specification (SG13G2 Process Specification, sections 2.4-2.6) gives the
-thick-oxide devices 3.3 V at most between gate and source, and no lifetime above it. The
-specification's supply reaches 3.6 V. The stress bench runs a frame and reads through the whole
-channel at ss_cold and ff_hot with VDD 3.6 V and lists every device whose gate is more than 3.3 V
-from its source or drain. The table names them by cell and schematic device (an extracted
-device is matched to the schematic by its gate and channel nets), with how many instances in the
-channel and the highest figure, from run A. The drivers and the pixel switches must swing their
-gates from VSS to VDD, so these devices see the whole supply. Holding them at 3.3 V would need
-extra rails or cascoded outputs in every driver for the top 0.3 V of the supply range."""
-
-
-def changes_lines(facts):
-    return [
-        ["Hold capacitor",
-         "A combination of capacitances, about 30 % of it diffusion, which discharged under "
-         "light, faster with stronger light (section 5)",
-         "cap_cmim MIM capacitor of 250 fF between metal layers. The only diffusion on hold is "
-         "one terminal each of the hold reset and the sample transistor",
-         f"Less diffusion area collects fewer stray photocarriers. Hold leakage is at most "
-         f"{facts['leak']} at 85 C (leak row, run A)"],
-        ["Devices",
-         "3 um CMOS, n-channel only in the cell (section 3)",
-         "n-channel only in the pixel, all thick-oxide sg13_hv_nmos. The sample transistor is "
-         "0.3/2 um",
-         "The 3.0-3.6 V supply and a reset level near VDD need thick oxide. The long sample "
-         "transistor keeps the hold's leakage at 85 C low (design review R4)"],
-        ["Anti-blooming",
-         "None in the cell (section 4)",
-         f"DRST's off level is VAB = {facts['vab']}, so the diode reset clamps an over-lit "
-         f"photodiode at {facts['pd_min']} or above at 85 C (droop bench, run A)",
-         "An over-lit photodiode would forward-bias, turn the sample transistor on and drain the "
-         "hold (design review R3)"],
-        ["Reset",
-         "Diode and capacitor reset to a fixed bias, in about 50 ns with minimum-size 3 um "
-         "transistors (sections 3 and 4)",
-         "Flushed reset: VRST is pulled to VAB at the start of every reset, then returns to VDD "
-         "for a soft reset",
-         f"A soft reset ends in subthreshold and remembers where it started, 93 mV of image lag "
-         f"at tt on the first cut (review of the first cut, F10). With the flush the worst lag "
-         f"is {facts['lag']} and the worst drift {facts['drift']} (lag and drift rows, run A)"],
-        ["Row select",
-         "M9, the row-select transistor of each cell (section 4)",
-         "On the follower's drain, so the follower's source is the driven column",
-         "An unselected follower's floating source relaxed by 0.4 V in 100 us and moved hold "
-         "1.7-2.0 mV through its gate capacitance (review of the first cut, F1)"],
-        ["Output amplifier",
-         "The output bus feeds an output amplifier, not described further (section 2)",
-         "Two-stage Miller buffer at unity gain into 5 pF: hv PMOS input pair, MIM Cc with an "
-         "rppd nulling resistor",
-         f"A read must settle to 2 mV in 150 ns into 5 pF with INL within 1 % of span. Phase "
-         f"margin is at least {facts['pm']} at every corner (pm row, run A)"],
-        ["Sequencing",
-         "Row and column decoders address the pixel. The timing diagram orders DRST, CRST and "
-         "sample, and reads happen while the sample and reset switches are off (sections 2 to 4)",
-         "A sequencer (rtl/sequencer.sv) with interlocks: CRST never with SMP, SMP never with "
-         "DRST, no read during a frame, one pending request with ready and valid, and a reset "
-         "flush on leaving reset",
-         "A read during a frame, or a first sample of a photodiode that was never reset, gives a "
-         "wrong value that looks valid (design review R1 and S1)"],
-        ["Crosstalk",
-         "Photocarriers diffusing from lit diodes discharged their neighbours. Guard rings or "
-         "separate wells were proposed (sections 5 and 6)",
-         "Not addressed yet. The photodiode is a bench model and the pixel has no layout",
-         "A guard-ringed pixel layout is later work"],
-    ]
-
-
 def _worst_text(row_name, root, runs, default="-"):
     for row in spec_rows(root):
         if row["name"] == row_name:
@@ -713,13 +843,40 @@ def facts_from_runs(root, runs):
                 raise DatasheetError(f"droop {v['where']}: no pd_min_v in run A")
             pd_levels.append(figures["pd_min_v"])
     return {
-        "leak": _worst_text("leak", root, runs),
-        "lag": _worst_text("lag", root, runs),
-        "drift": _worst_text("drift", root, runs),
-        "pm": _worst_text("pm", root, runs),
+        "leak_worst": _worst_text("leak", root, runs),
+        "lag_worst": _worst_text("lag", root, runs),
+        "drift_worst": _worst_text("drift", root, runs),
+        "pm_worst": _worst_text("pm", root, runs),
         "vab": spice_unit(bench_params(root)["vab"], "V"),
         "pd_min": f"{min(pd_levels):.2f} V" if pd_levels else "(not run in this report)",
     }
+
+
+READ_MODE_FIGURES = [
+    ("window_row_ns", "Window row cycle (ns)"),
+    ("window_settle_ns", "Window read settled to 2 mV (ns)"),
+    ("window_settle_mv", "Worst window read at valid (mV)"),
+    ("window_vs_single_mv", "Window against single read (mV)"),
+    ("burst_spacing_ns", "Burst spacing (ns)"),
+    ("burst_spread_mv", "Burst spread (mV)"),
+]
+
+
+def read_mode_lines(run, corner_names):
+    """The typ bench's read-mode figures a corner, and the corners that printed none."""
+    lines, missing = [], []
+    for corner in corner_names:
+        folder = run_folder(run, "typ", corner)
+        try:
+            figures = bench_figures(folder)
+        except DatasheetError:
+            figures = {}
+        if not all(name in figures for name, _ in READ_MODE_FIGURES):
+            missing.append(corner)
+            lines.append([corner] + ["-"] * len(READ_MODE_FIGURES))
+            continue
+        lines.append([corner] + [number(figures[name]) for name, _ in READ_MODE_FIGURES])
+    return lines, missing
 
 
 def per_corner(run, names, corner_names):
@@ -734,31 +891,19 @@ def per_corner(run, names, corner_names):
     return out
 
 
-def plot_section(runs, root, plot_dir, draw):
+def plot_section(runs, root, plot_dir, draw, template):
     """Draw each plot from run A's raw files at the corner its row names; say which could not be."""
     from lavra import plots
     rows = {row["name"]: row for row in spec_rows(root)}
     a = runs["A"]
-    wanted = [
-        ("settle", "settle", "Settling of the slowest read at the corner of the worst settle "
-                             "row, OUT and CSEL from the CSEL edge"),
-        ("inl", "inl", "INL residual, OUT minus its best-fit line against hold, at the corner "
-                       "of the worst inl row"),
-        ("pm", "pm", "Loop gain and phase of the buffer into 5 pF at the corner of the worst "
-                     "pm row, with COL at the span's top, middle and bottom"),
-        ("droop", "droop", "Hold over the 100 us hold time at the corner of the worst droop "
-                           "row (85 C), one pixel at the top and three at the span bottom"),
-        ("typ", "function_typ", "The whole channel through the sequencer: the 16 holds over the "
-                                "priming and sampling frames, with the light changed on four "
-                                "rows between them, then OUT over the reads"),
-    ]
     out, gaps = [], []
-    for name, row_name, caption in wanted:
+    for name, row_name in PLOTS.items():
+        caption = template.fill(f"caption_{name}")
         found = worst(rows[row_name], a.values)
         path = plot_dir / f"{name}.png"
         if found is None:
             gaps.append(f"{name}: row {row_name} has no figure in run A")
-            out.append(f"**{caption}.** Not drawn: row {row_name} has no figure in run A.")
+            out.append(template.fill("plot_no_figure", caption=caption, row=row_name))
             continue
         corner = found[1]
         try:
@@ -766,60 +911,46 @@ def plot_section(runs, root, plot_dir, draw):
                 a.folder, corner, path)
         except (plots.PlotError, ValueError) as exc:
             gaps.append(f"{name}: {exc}")
-            out.append(f"**{caption}.** Not drawn from run A at {corner}: {exc}.")
+            out.append(template.fill("plot_failed", caption=caption, corner=corner,
+                                     error=str(exc)))
             continue
         # the plot measures again what the row's figure says; a disagreement is a fault
         tolerance = {"settle": 0.02, "inl": 0.0006}.get(name)
         if tolerance is not None and abs(plot.figure - found[0]) > tolerance:
             raise DatasheetError(f"plot {name}: {plot.figure:.4f} from the raw file, "
                                  f"{found[0]} in run A's values.csv at {corner}")
-        figure = with_unit(found[0], rows[row_name].get("unit", ""))
-        out.append(f"![{name}](plots/{path.name})\n\n*{caption}. Run A at {corner}, where "
-                   f"row {row_name} is {figure}.*")
+        out.append(template.fill("plot_drawn", name=name, file=path.name, caption=caption,
+                                 corner=corner, row=row_name,
+                                 figure=with_unit(found[0], rows[row_name].get("unit", ""))))
     return "\n\n".join(out), gaps
 
 
-def render(root, runs, commit, plot_dir, draw=None):
+def render(root, runs, commit, plot_dir, draw=None, template=None):
     """The datasheet's text, and the gaps it states (figures or plots that are missing)."""
+    template = template or Template.load()
     pending = load_pending(root / "signoff" / "pending")
     corner_rows = corners(root)
     corner_names = [c["name"] for c in corner_rows]
     params = bench_params(root)
     a, b, c = runs["A"], runs["B"], runs["C"]
     gaps = []
-    doc = []
+    fields = {"run_a_command": a.command, "run_b_command": b.command,
+              "run_c_command": c.command}
 
-    doc.append(f"Generated by `make datasheet` (lavra/datasheet.py) from run A (`{a.command}`), "
-               f"run B (`{b.command}`) and run C (`{c.command}`), listed under Runs.")
-    doc.append("# lavra-scan datasheet")
-    doc.append(DESCRIPTION)
-
-    doc.append("## Block diagram")
-    doc.append("```\n" + BLOCK_DIAGRAM + "\n```")
-    doc.append(STRUCTURE)
+    # block diagram and layout
     area = b.report.get("figures", {}).get("core.area_um2")
     checks = b.report.get("checks", {})
-    drc = checks.get("drc", {}).get("status", "not run")
-    lvs = checks.get("lvs", {}).get("status", "not run")
-    area_text = f"{area:.0f} um2" if isinstance(area, (int, float)) else "not given"
-    doc.append("![Readout core layout](plots/core_layout.png)\n\n"
-               f"*Readout core layout, drawn by `make layout` and plotted by `make layout-plot`. "
-               f"Run B gives its area as {area_text}, DRC {drc}, LVS {lvs}.*")
+    fields["core_area"] = f"{area:.0f} um2" if isinstance(area, (int, float)) else "not given"
+    fields["core_drc"] = checks.get("drc", {}).get("status", "not run")
+    fields["core_lvs"] = checks.get("lvs", {}).get("status", "not run")
 
-    doc.append("## Pins")
-    doc.append("The channel's ports (spice/channel.spice), in order. Logic inputs swing 0 to VDDD "
-               "and every other pin sits in the VDD domain.")
-    doc.append(table(["Pin", "Direction", "Domain", "Function"], pin_lines(root)))
-    doc.append("The sequencer (rtl/sequencer.sv) drives the L_* inputs. Its host side runs on "
-               "VDDD too.")
-    doc.append(table(["Signal", "Direction", "Function"], HOST_PORTS))
-
-    doc.append("## Operating conditions")
+    # pins and conditions
+    fields["pin_table"] = table(["Pin", "Direction", "Domain", "Function"], pin_lines(root))
     vdd = sorted({cr["vdd"] for cr in corner_rows})
     temps = sorted({cr["temp"] for cr in corner_rows})
     typical = next(cr for cr in corner_rows if cr["name"] == "tt")
     vddd = sorted({(cr["vdd"], cr.get("params", {}).get("vddd")) for cr in corner_rows})
-    doc.append(table(["Condition", "Value"], [
+    fields["conditions_table"] = table(["Condition", "Value"], [
         ["VDD", f"{vdd[0]} to {vdd[-1]} V ({typical['vdd']} V typical)"],
         ["VDDD", ", ".join(f"{d} V at VDD {v} V" for v, d in vddd)],
         ["Temperature", f"{temps[0]} to {temps[-1]} C"],
@@ -828,118 +959,87 @@ def render(root, runs, commit, plot_dir, draw=None):
         ["VIDLE", spice_unit(params["vidle"], "V")],
         ["Load on OUT", spice_unit(load_capacitance(root), "F")],
         ["Integration time in the benches", spice_unit(params["t_int"], "s")],
-    ]))
-    doc.append("Each row is judged at the corners below (signoff/lavra-scan.limits.toml), and "
-               "mismatch at tt.")
-    doc.append(table(["Corner", "Process", "VDD", "VDDD", "Temperature", "res, cap, hbt"], [
-        [cr["name"], cr["process"], f"{cr['vdd']} V", f"{cr.get('params', {}).get('vddd', '-')} V",
-         f"{cr['temp']} C", ", ".join(cr.get(k, "typical") for k in ("res", "cap", "hbt"))]
-        for cr in corner_rows]))
+    ])
+    fields["corner_table"] = table(
+        ["Corner", "Process", "VDD", "VDDD", "Temperature", "res, cap, hbt"],
+        [[cr["name"], cr["process"], f"{cr['vdd']} V", f"{cr.get('params', {}).get('vddd', '-')} V",
+          f"{cr['temp']} C", ", ".join(cr.get(k, "typical") for k in ("res", "cap", "hbt"))]
+         for cr in corner_rows])
 
-    doc.append("## Results")
-    doc.append("Every row of the specification's locked limits and the project's own rows "
-               "(marked own), with the worst figure over the corners, or over the samples of a "
-               "mismatch row, of the run named in the last column.")
-    doc.append(SOURCES)
-    doc.append(table(["Row", "What", "Limit", "Worst", "At", "Source", "Status", "Run"],
-                     result_lines(root, runs, pending)))
+    # results
+    fields["results_table"] = table(
+        ["Row", "What", "Limit", "Worst", "At", "Source", "Status", "Run"],
+        result_lines(root, runs, pending))
 
-    doc.append("## Untrimmed offsets and mismatch")
-    doc.append(f"Run C draws {MC_SAMPLES} mismatch samples at tt. Each sample of the offset "
-               "bench (benches/offset.spice) draws a new pixel, column sink and buffer. "
-               "amp_offset_mv is OUT minus INP of the buffer at unity gain with INP 0.25 V below "
-               "the dark level on COL, from an operating point. dark_v is a dark pixel's level on "
-               "COL after a flushed reset and a sample, read by its follower into the core's "
-               "5 uA sink at the host's sample instant. Its sigma is the pixel-to-pixel spread of "
-               "the dark level. Because each sample draws a new column sink too, it is the "
-               "spread between pixels of different columns, a little more than within one "
-               "column. The INL and settling rows are those of the Results table, over the same "
-               "samples.")
+    # mismatch
+    fields["mc_samples"] = str(MC_SAMPLES)
     lines, silent = mc_lines(c)
-    doc.append(table(["Figure", "What", "Mean", "Sigma", "Min", "Max", "Samples"], lines))
+    blocks = [table(["Figure", "What", "Mean", "Sigma", "Min", "Max", "Samples"], lines)]
     if silent:
-        doc.append("These samples of the offset bench printed no figure and are left out: "
-                   + ", ".join(silent) + ".")
+        blocks.append(template.fill("mismatch_silent", samples=", ".join(silent)))
         gaps.append("offset samples without figures: " + ", ".join(silent))
+    fields["mismatch_results"] = "\n\n".join(blocks)
+    lines, silent = offset_frame_lines(c)
+    fields["offset_frame_results"] = table(["Figure", "What", "Mean", "Sigma", "Min", "Max",
+                                            "Samples"], lines)
+    if silent:
+        gaps.append("offset_frame samples without figures: " + ", ".join(silent))
+    for line in lines:
+        if "not run" in str(line[-1]):
+            gaps.append(f"{line[0]}: not run in run C")
     for line in lines:
         if "not run" in str(line[-1]):
             gaps.append(f"{line[0]}: not run in run C")
 
-    doc.append("## Noise and dynamic range")
-    doc.append("Noise figures are estimates. ngspice has no periodic noise analysis and its "
-               "devices are silent in transient, so the read chain's noise comes from .noise of "
-               "the read path at mid-span, referred to the hold node by the chain gain. The "
-               "kT/C terms of the photodiode reset, the hold reset and the sample switch are "
-               "weighted by the charge-sharing ratio, and together they make kT/C of the hold "
-               "capacitor. DR is the 0.6 V span over the rms sum of all four. The ten-read range "
-               "is the expected max - min of ten reads of one hold from the read noise, beside "
-               "the read_spread row, whose transistor runs are noiseless. All come from the "
-               "model bench of run A.")
+    # noise and dynamic range
     lines, inl, missing = model_lines(a, corner_names, pending)
     if all(line[1] == missing for line in lines):
-        doc.append(f"The model bench is {missing}.")
+        blocks = [template.fill("model_missing", missing=missing)]
         gaps.append("model: not run in run A")
     else:
-        doc.append(table(["Corner"] + [label for _, label in MODEL_COLUMNS], lines))
+        blocks = [table(["Corner"] + [label for _, label in MODEL_COLUMNS], lines)]
         if inl and all(v is not None for v in inl.values()):
-            doc.append(f"At tt the model gives an INL of {inl['inl_model_pct']:.4g} % of span "
-                       f"and its own transistor sweep of the same path "
-                       f"{inl['inl_transistor_pct']:.4g} %, a gap of {inl['inl_gap_pct']:.4g} % "
-                       f"(row model_inl_gap).")
+            blocks.append(template.fill("model_inl", inl_model=f"{inl['inl_model_pct']:.4g}",
+                                        inl_transistor=f"{inl['inl_transistor_pct']:.4g}",
+                                        inl_gap=f"{inl['inl_gap_pct']:.4g}"))
         else:
-            doc.append("The model's INL at tt is not printed in this report.")
+            blocks.append(template.fill("model_inl_missing"))
             gaps.append("model INL at tt: not printed in run A")
+    fields["model_results"] = "\n\n".join(blocks)
+    noise = read_noise_fields(root, a)
+    if noise is None:
+        fields["read_noise"] = template.fill("model_missing", missing=missing)
+    else:
+        fields["read_noise"] = template.fill("read_noise", **noise)
 
-    doc.append("## Image lag and dark-level drift")
-    doc.append("A soft reset alone ends in subthreshold, so the level it reaches depends on where "
-               "the node started. The flushed reset pulls VRST to VAB at the start of every "
-               "reset, and the soft reset to VDD then starts from the same level every frame. "
-               "The lag bench (benches/lag.spice) runs 30 frames of three pixels through the "
-               "drivers. Lag is the hold one frame after a bright frame (4 x i_bot, and "
-               "over-lit) against a pixel that stayed dark. Drift is the dark pixel's max - min "
-               "over the 30 frames. With the flush held off, the same bench read 50 mV of lag and "
-               "66.8 mV of drift at tt (lag bench on a copy, 2026-12-23, design review F10).")
-    doc.append(table(["Corner", "lag", "drift"], per_corner(a, ["lag", "drift"], corner_names)))
-    doc.append("Lag and drift at every corner, run A.")
+    # read modes
+    lines, missing = read_mode_lines(a, corner_names)
+    fields["read_mode_table"] = table(["Corner"] + [label for _, label in READ_MODE_FIGURES], lines)
+    if missing:
+        gaps.append("read modes: typ printed no figures at " + ", ".join(missing))
 
-    doc.append("## Plots")
-    text, plot_gaps = plot_section(runs, root, plot_dir, draw)
-    doc.append(text)
+    # lag, plots, gate voltage
+    fields["lag_table"] = table(["Corner", "lag", "drift"],
+                                per_corner(a, ["lag", "drift"], corner_names))
+    fields["plots"], plot_gaps = plot_section(runs, root, plot_dir, draw, template)
     gaps += plot_gaps
-
-    doc.append("## Gate voltage above 3.3 V at VDD 3.6 V")
-    doc.append(GATE_VOLTAGE)
     try:
-        doc.append(table(["Cell", "Device", "Instances", "Highest", "Corners"], gate_voltage_lines(a)))
+        fields["gate_voltage_results"] = table(
+            ["Cell", "Device", "Instances", "Highest", "Corners"], gate_voltage_lines(a))
     except DatasheetError as exc:
-        doc.append(f"The list is not in this report: {exc}.")
+        fields["gate_voltage_results"] = template.fill("gate_voltage_missing", error=str(exc))
         gaps.append(f"gate voltage list: {exc}")
 
-    doc.append("## Power-up and supply order")
-    doc.append(POWER_UP)
-
-    doc.append("## Changes from the 3 um original")
-    doc.append(f'lavra-scan brings the random-access photodiode array of "{ORIGINAL}" '
-               "(Yadid-Pecht, Ginosar and Shacham-Diamand) to IHP SG13G2. The cell keeps its "
-               "structure: a photodiode, a pass transistor that shares its charge onto a memory "
-               "capacitor, and a row-selected source follower onto a column with a shared "
-               "current source. The table gives what changed and why, with the sections of "
-               "that paper that describe the 3 um original.")
-    doc.append(table(["Part", "3 um original", "lavra-scan", "Why"],
-                     changes_lines(facts_from_runs(root, runs))))
-
-    doc.append("## Runs")
-    doc.append("Every figure above names one of these runs. The commit is the tree's at "
-               "generation (`git rev-parse --short HEAD`, \"modified\" when the tree differed "
-               "from it), and the date is that of the run's report (run C: its values.csv). "
-               "Not applicable lists the checks that the run's report gives as N/A.")
-    doc.append(table(["Run", "Command", "Configuration", "Folder", "Verdict", "Not applicable",
-                      "Date", "Commit"], [
-        [r.key, f"`{r.command}`", r.config, str(r.folder), r.verdict,
-         ", ".join(name for name, check in r.report.get("checks", {}).items()
-                   if check.get("status") == "n/a") or "-", r.date, commit]
-        for r in (a, b, c)]))
-    return "\n\n".join(doc) + "\n", gaps
+    # changes and runs
+    fields.update(facts_from_runs(root, runs))
+    fields["runs_table"] = table(
+        ["Run", "Command", "Configuration", "Folder", "Verdict", "Not applicable", "Date",
+         "Commit"],
+        [[r.key, f"`{r.command}`", r.config, str(r.folder), r.verdict,
+          ", ".join(name for name, check in r.report.get("checks", {}).items()
+                    if check.get("status") == "n/a") or "-", r.date, commit]
+         for r in (a, b, c)])
+    return template.fill("datasheet", **fields) + "\n", gaps
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lavra import measure
+from lavra import measure, netlist
 
 K_BOLTZMANN = 1.380649e-23
 V_SPAN = 0.6            # the specification's hold span
@@ -16,6 +16,8 @@ N_READS = 10            # reads of one pixel in the read_spread row
 T_READ = 360e-9         # one read of the spread bench, RSEL to RSEL
 F_LOW = 1.0             # .noise band; below 1 Hz is beyond any frame
 F_HIGH = 10e9           # the path's noise falls 20 dB a decade above 100 MHz
+BURST_COUNTS = (1, 2, 4, 8)
+T_BURST = 80e-9         # sample spacing of a burst read (SPACE_CYC, four 20 ns cycles)
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
@@ -186,6 +188,102 @@ def device_noise(freq, names, data, f_low, f_high):
     return {name[len("onoise_"):]: v for name, v in devices.items()}, total
 
 
+def generators(names):
+    """(index, kit instance, is flicker) of each noise generator of a .noise output.
+
+    An element's generators are onoise_<letter>.<instance>.<element>_<source>, under its own
+    total onoise_<letter>.<instance>.<element>; a kit instance may hold several elements (a
+    dantenna holds three diodes). A source named flicker or 1overf is flicker noise, any other
+    thermal or shot noise."""
+    outputs = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
+    heads = {n for n in outputs if any(o.startswith(n + "_") for o in outputs)}
+    found = []
+    for j, name in enumerate(names):
+        head = max((h for h in heads if name.startswith(h + "_")), key=len, default=None)
+        if head is None:
+            continue
+        instance = re.match(r"^onoise_[a-z]\.(.+)\.[^.]+$", head)
+        if not instance:
+            raise NoiseError(f"noise generator {name}: no instance in its name")
+        found.append((j, instance.group(1), name[len(head) + 1:] in ("flicker", "1overf")))
+    if not found:
+        raise NoiseError("no noise generators under a device in the noise output")
+    return found
+
+
+def noise_parts(freq, names, data, f_low, f_high):
+    """Thermal and flicker noise at the output of each kit instance, over the band:
+    {instance: (thermal rms, flicker rms)}."""
+    powers = {}
+    for j, instance, flicker in generators(names):
+        parts = powers.setdefault(instance, [0.0, 0.0])
+        parts[int(flicker)] += band_rms(freq, data[:, j], f_low, f_high) ** 2
+    return {k: (math.sqrt(v[0]), math.sqrt(v[1])) for k, v in powers.items()}
+
+
+def spectra(names, data):
+    """Output power densities (V^2/Hz) of all thermal and of all flicker sources."""
+    thermal, flicker = np.zeros(data.shape[0]), np.zeros(data.shape[0])
+    for j, _, is_flicker in generators(names):
+        (flicker if is_flicker else thermal)[:] += data[:, j] ** 2
+    return thermal, flicker
+
+
+# burst reads: the mean of N samples of one settled OUT
+
+def burst_rms(freq, psd, f_low, f_high, count, spacing):
+    """rms of the mean of count samples, spacing apart, of a noise of power density psd:
+    the integral of psd |H|^2 with |H(f)|^2 = sin^2(pi f N T) / (N sin(pi f T))^2.
+
+    White noise falls as 1/N once T is past its correlation time; flicker below 1/(N T) passes
+    as it is. The density is interpolated log-log on a fine grid, and above 100/T, where |H|^2
+    swings faster than the density changes, |H|^2 is taken at its mean 1/N."""
+    freq, psd = np.asarray(freq, float), np.asarray(psd, float)
+    f_cut = min(f_high, 100.0 / spacing)
+    grid = np.geomspace(f_low, f_cut, int(4000 * math.log10(f_cut / f_low)) + 2)
+    dense = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(psd, 1e-60))))
+    x = np.pi * grid * spacing
+    with np.errstate(invalid="ignore", divide="ignore"):
+        gain = np.where(np.abs(np.sin(x)) < 1e-12, 1.0,
+                        (np.sin(count * x) / (count * np.sin(x))) ** 2)
+    power = np.trapezoid(dense * gain, grid)
+    if f_high > f_cut:
+        keep = freq >= f_cut
+        above = np.concatenate(([f_cut], freq[keep & (freq <= f_high)]))
+        tail = np.exp(np.interp(np.log(above), np.log(freq), np.log(np.maximum(psd, 1e-60))))
+        power += np.trapezoid(tail, above) / count
+    return math.sqrt(power)
+
+
+# the plan's groups of the read chain, by schematic cell and device
+NOISE_GROUPS = (
+    ("follower", lambda cell, device: cell == "pixel" and device == "Msf"),
+    ("sink", lambda cell, device: cell == "colsrc" or (cell == "core" and device == "Mb")),
+    ("buffer", lambda cell, device: cell == "amp"),
+    ("select", lambda cell, device: cell == "colsel"),
+)
+
+
+def noise_group(cell, device):
+    for group, member in NOISE_GROUPS:
+        if member(cell, device):
+            return group
+    return "rest"
+
+
+def by_schematic_device(parts, names):
+    """Noise parts summed over each schematic device ({(cell, device): (thermal, flicker)}),
+    with names = {instance: (cell, device)}; an instance with no name raises."""
+    out = {}
+    for instance, (thermal, flicker) in parts.items():
+        if instance not in names:
+            raise NoiseError(f"noise of {instance}, which names no schematic device")
+        power = out.setdefault(names[instance], [0.0, 0.0])
+        power[0] += thermal ** 2
+        power[1] += flicker ** 2
+    return {k: (math.sqrt(v[0]), math.sqrt(v[1])) for k, v in out.items()}
+
+
 # the bench: block runs at the corner, fit, figures
 
 def _environment():
@@ -240,6 +338,36 @@ def _columns(path, count):
     return [table[:, k + 1] for k in range(count)]
 
 
+def print_noise_table(run, freq, names, data, out_noise, gain):
+    """Read-chain noise referred to hold by schematic device, thermal and flicker apart, and by
+    the plan's groups; each adds up to the .noise total, or the bench stops."""
+    try:
+        deck = netlist.read_deck(run / "path.sp", base=ROOT)
+        table = by_schematic_device(noise_parts(freq, names, data, F_LOW, F_HIGH),
+                                    netlist.instance_names(deck, ROOT))
+    except (netlist.NetlistError, NoiseError) as err:
+        raise SystemExit(f"model: noise by schematic device: {err}") from None
+    summed = math.sqrt(sum(t * t + f * f for t, f in table.values()))
+    if abs(summed - out_noise) > 0.01 * out_noise:
+        raise SystemExit(f"model: schematic devices add up to {summed:.4g} V, .noise to {out_noise:.4g} V")
+    scale = 1e6 / abs(gain)
+    print(f"read chain .noise, {F_LOW:g} Hz to {F_HIGH:g} Hz, at hold (uV), by schematic device:")
+    print(f"  {'group':8s} {'cell':7s} {'device':9s} {'thermal':>8s} {'flicker':>8s} {'total':>8s}")
+    groups = {name: 0.0 for name, _ in NOISE_GROUPS}
+    groups["rest"] = 0.0
+    rows = sorted(table.items(), key=lambda item: -(item[1][0] ** 2 + item[1][1] ** 2))
+    for (cell, device), (thermal, flicker) in rows:
+        group = noise_group(cell, device)
+        groups[group] += thermal ** 2 + flicker ** 2
+        total = math.hypot(thermal, flicker)
+        if total * scale >= 0.5:
+            print(f"  {group:8s} {cell:7s} {device:9s} {thermal * scale:8.2f} {flicker * scale:8.2f} "
+                  f"{total * scale:8.2f}")
+    print("  (devices under 0.5 uV are left out of the lines, not the sums)")
+    for group, power in groups.items():
+        print(f"noise_{group}_uv = {math.sqrt(power) * scale:.2f}")
+
+
 def main():
     env = _environment()
     run = Path(env["SIGNOFF_DIR"])
@@ -288,10 +416,8 @@ def main():
     ngspice_total = _echoed(path, "onoise_total")
     if abs(ngspice_total - out_noise) > 0.03 * out_noise:
         raise SystemExit(f"model: .noise integrates to {out_noise:.4g} V here, {ngspice_total:.4g} V in ngspice")
-    print(f"read chain .noise, {F_LOW:g} Hz to {F_HIGH:g} Hz, each device at OUT:")
-    for device, rms in sorted(devices.items(), key=lambda item: -item[1]):
-        print(f"  {rms * 1e6:9.3f} uV  {100 * (rms / out_noise) ** 2:6.2f} %  {device}")
     read_hold = out_noise / abs(gain)
+    print_noise_table(run, freq, names, data, out_noise, gain)
     terms = {"ktc_pd": ktc_pd(temp_k, c_pd, c_hold), "ktc_hold": ktc_hold(temp_k, c_pd, c_hold),
              "ktc_smp": ktc_smp(temp_k, c_pd, c_hold)}
     noise = total_rms(read_hold, *terms.values())
@@ -309,11 +435,23 @@ def main():
     _, out_reads = device_noise(freq, names, data, f_reads, F_HIGH)
     print(f"read_range_mv = {expected_range(out_reads, N_READS) * 1e3:.4f}")
 
+    # burst reads: kT/C is frozen on hold at SMP, so every sample of a burst carries the same
+    thermal_psd, flicker_psd = spectra(names, data)
+    burst = {}
+    for count in BURST_COUNTS:
+        thermal = burst_rms(freq, thermal_psd, F_LOW, F_HIGH, count, T_BURST) / abs(gain)
+        flicker = burst_rms(freq, flicker_psd, F_LOW, F_HIGH, count, T_BURST) / abs(gain)
+        burst[count] = total_rms(thermal, flicker, *terms.values())
+        print(f"burst_{count}_thermal_uv = {thermal * 1e6:.2f}")
+        print(f"burst_{count}_flicker_uv = {flicker * 1e6:.2f}")
+
     if span < V_SPAN:
         print(f"model: span_v = {span:.4f} is below the 0.6 V span; dr_db is not printed",
               file=sys.stderr)
         return 1
     print(f"dr_db = {dynamic_range_db(V_SPAN, noise):.2f}")
+    for count, rms in burst.items():
+        print(f"dr_avg_{count}_db = {dynamic_range_db(V_SPAN, rms):.2f}")
     return 0
 
 

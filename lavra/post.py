@@ -243,9 +243,12 @@ def typ(run):
     names = ["v(out)", "v(valid)"] + [f"v({HOLD.format(r)})" for r in range(16)]
     tr = read_traces(run / "typ.raw", names)
     t = tr["axis"]
-    # holds just after the sampling frame, before the first read starts
-    t_hold = host.T_ACCEPT_FRAME2 + 880e-9 + 10e-9
-    hold = [measure.value_at(t, tr[f"v({HOLD.format(r)})"], t_hold) for r in range(16)]
+
+    # holds just after the sampling frame and after the offset frame, before any read starts
+    hold = [measure.value_at(t, tr[f"v({HOLD.format(r)})"], host.frame_end("sampling") + 10e-9)
+            for r in range(16)]
+    dark = [measure.value_at(t, tr[f"v({HOLD.format(r)})"], host.frame_end("offset") + 10e-9)
+            for r in range(16)]
     frac = {r: host.photocurrent_fraction(r) for r in range(16)}
     in_span = sorted((r for r in range(16) if frac[r] is not None), key=lambda r: frac[r])
     hold_errors = 0
@@ -256,21 +259,35 @@ def typ(run):
             print(f"post: rows {lo} -> {hi}: hold step {step * 1e3:.1f} mV (< 40 mV)", file=sys.stderr)
     dark_row = in_span[0]
     span = hold[dark_row] - hold[host.OVERLIT_ROW]
-    # reads: OUT 30 ns after each valid rise (valid is high CSEL+160..CSEL+200 ns)
-    rises = measure.rising_edges(t, tr["v(valid)"], 0.5 * tr["v(valid)"].max())
-    if len(rises) != len(host.READS):
-        raise ValueError(f"typ: {len(rises)} valid pulses for {len(host.READS)} reads asked")
+    # the offset frame integrates nothing, so every hold returns to within 20 mV of the dark
+    # row's level, half the light steps' spacing
+    for r in range(16):
+        if abs(dark[r] - hold[dark_row]) > LEVEL_STEP_V / 2:
+            hold_errors += 1
+            print(f"post: row {r} after the offset frame: {dark[r]:.4f} V, dark row "
+                  f"{hold[dark_row]:.4f} V", file=sys.stderr)
+
+    # reads: OUT 30 ns after each valid rise (valid is high for 40 ns)
+    level = 0.5 * tr["v(valid)"].max()
+    rises = measure.rising_edges(t, tr["v(valid)"], level)
+    falls = measure.falling_edges(t, tr["v(valid)"], level)
+    expected = host.valids()
+    if len(rises) != len(expected) or len(falls) != len(expected):
+        raise ValueError(f"typ: {len(rises)} valid pulses for {len(expected)} reads asked")
     reads = [measure.value_at(t, tr["v(out)"], x + 30e-9) for x in rises]
     first = {}
-    for row, v in zip(host.READS, reads):
-        first.setdefault(row, v)
+    for (row, _, label, _), v in zip(expected, reads):
+        if label == "signal":
+            first.setdefault(row, v)
     xs = np.array([hold[r] for r in in_span])
     ys = np.array([first[r] for r in in_span])
     gain, offset = measure.best_fit_line(xs, ys)
     wrong = 0
-    for i, (row, v) in enumerate(zip(host.READS, reads)):
+    for i, ((row, kind, label, _), v) in enumerate(zip(expected, reads)):
         print(f"read{i + 1}_row{row}_v = {v:.5f}")
-        if row == host.OVERLIT_ROW:
+        if label == "offset":
+            ok = abs(v - (gain * dark[row] + offset)) <= READ_TOL_V
+        elif row == host.OVERLIT_ROW:
             ok = v < min(ys) - LEVEL_STEP_V * gain / 2
         else:
             pred = {r: gain * hold[r] + offset for r in in_span}
@@ -278,10 +295,51 @@ def typ(run):
             ok = abs(v - pred[row]) <= READ_TOL_V and nearest == row
         if not ok:
             wrong += 1
-            print(f"post: read {i + 1} of row {row} gave {v:.4f} V", file=sys.stderr)
+            print(f"post: {kind} read {i + 1} of row {row} gave {v:.4f} V", file=sys.stderr)
+
+    # window reads: OUT at valid against its value at the end of the row, and the settling time
+    # from the row's own edge (CSEL for the first row, RSEL for the others)
+    out = tr["v(out)"]
+    settle_mv, settle_ns, dark_after_over = 0.0, 0.0, None
+    row_cycle = []
+    for i, (row, kind, _, place) in enumerate(expected):
+        if kind != "window":
+            continue
+        later = place > 0
+        lead = host.ROW_VALID_CYCLES if later else host.SETTLE_CYCLES
+        t_on = rises[i] - lead * host.CLOCK_NS * 1e-9
+        final = measure.value_at(t, out, falls[i] - 1e-9)
+        keep = (t >= t_on) & (t <= falls[i] - 1e-9)
+        ts = measure.settling_time(t[keep], out[keep], t_on, BAND_V, final=final)
+        error = abs(measure.value_at(t, out, rises[i]) - final)
+        settle_mv, settle_ns = max(settle_mv, error), max(settle_ns, ts)
+        if later:
+            row_cycle.append(rises[i] - rises[i - 1])
+            if expected[i - 1][0] == host.OVERLIT_ROW and dark_after_over is None:
+                dark_after_over = (ts, error)
+    # the same rows read alone and in the window
+    single = {row: v for (row, kind, _, _), v in zip(expected, reads) if kind == "single"}
+    in_window = {row: v for (row, kind, label, _), v in zip(expected, reads)
+                 if kind == "window" and label == "signal"}
+    window_vs_single = max(abs(in_window[r] - single[r]) for r in single)
+    burst = [x for x, entry in zip(rises, expected) if entry[1] == "burst"]
+    burst_reads = [v for v, entry in zip(reads, expected) if entry[1] == "burst"]
+
     for r in range(16):
         print(f"hold{r}_v = {hold[r]:.5f}")
+    for r in range(16):
+        print(f"offset_hold{r}_v = {dark[r]:.5f}")
     print(f"gain = {gain:.5f}")
+    print(f"offset_hold_spread_mv = {(max(dark) - min(dark)) * 1e3:.4f}")
+    print(f"offset_dark_shift_mv = {(np.mean(dark) - hold[dark_row]) * 1e3:.4f}")
+    print(f"burst_spacing_ns = {max(np.diff(burst)) * 1e9:.2f}")
+    print(f"burst_spread_mv = {measure.spread(burst_reads) * 1e3:.4f}")
+    print(f"window_row_ns = {max(row_cycle) * 1e9:.2f}")
+    print(f"window_settle_ns = {settle_ns * 1e9:.2f}")
+    print(f"dark_after_overlit_settle_ns = {dark_after_over[0] * 1e9:.2f}")
+    print(f"dark_after_overlit_mv = {dark_after_over[1] * 1e3:.4f}")
+    print(f"window_vs_single_mv = {window_vs_single * 1e3:.4f}")
+    print(f"window_settle_mv = {settle_mv * 1e3:.4f}")
     print(f"hold_errors = {hold_errors}")
     print(f"hold_span_v = {span:.4f}")
     print(f"wrong_reads = {wrong}")

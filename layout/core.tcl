@@ -5,44 +5,12 @@ set gds build/layout/core.gds
 drc off
 load $top
 
-# drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc device {type name x y args} {
-    global top
-    load $top
-    box $x $y $x $y
-    magic::gencell sg13g2::$type $name {*}$args
-}
-
-# via with pads on both metals
-array set viametals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
-proc via {type x y {pad 0.25}} {
-    global viametals
-    foreach metal $viametals($type) {
-        rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via via$level $x $y
-    }
-}
+set via_pad 0.25
+source layout/draw.tcl
 
 # via2 from a device strip to a track
 proc tap {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # centre of strip k, x0 being the left edge of strip 0

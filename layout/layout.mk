@@ -11,7 +11,7 @@ build/xschem/core.spice: xschem/amp.sch xschem/colsrc.sch
 
 # Magic stops a script at its first error and still exits 0, so the old GDS is removed first
 # and the log is checked after.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.magic.log 2>&1
@@ -49,6 +49,7 @@ PLOT_SIZE_colsel := 600 280
 PLOT_SIZE_lvlsh := 1000 580
 PLOT_SIZE_pixel := 400 672
 PLOT_SIZE_column := 60 1600
+PLOT_SIZE_colclamp := 300 680
 
 # doc/plots/pixel_strip.png: four pixels abutted at the row pitch, as in the column
 define PLOT_STRIP

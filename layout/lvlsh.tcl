@@ -5,18 +5,8 @@ set gds build/layout/lvlsh.gds
 drc off
 load $top
 
-# drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc device {type name x y args} {
-    global top
-    load $top
-    box $x $y $x $y
-    magic::gencell sg13g2::$type $name {*}$args
-}
+set via_pad 0.25
+source layout/draw.tcl
 
 # via2 from a device strip or stub to a track
 proc tap {x y} {
@@ -57,12 +47,6 @@ proc trunk {x ys} {
     set y2 [tcl::mathfunc::max {*}$ys]
     rect m4 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
     foreach y $ys { trunk_via $x $y }
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # Every device has its gates vertical. NMOS gate contacts face up and PMOS ones down, so the

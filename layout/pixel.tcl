@@ -5,13 +5,10 @@ set gds build/layout/pixel.gds
 drc off
 load $top
 
-# drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+set via_pad 0.2
+source layout/draw.tcl
 
-# a generated device, moved so that its bounding box is centred on x y
+# a generated device in place of draw.tcl's, moved so that its bounding box is centred on x y
 proc device {type name x y args} {
     global top
     load $top
@@ -26,21 +23,6 @@ proc device {type name x y args} {
 }
 
 # via with square pads on both metals
-array set viametals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
-proc via {type x y {pad 0.2}} {
-    global viametals
-    foreach metal $viametals($type) {
-        rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via via$level $x $y
-    }
-}
-
 # horizontal and vertical wires of a given width
 proc hwire {layer x1 x2 y width} {
     rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]

@@ -37,3 +37,25 @@ rtl-check:
 	  n=$$(grep -c '^failures = [0-9][0-9]*$$' $$d/rtl-check.log); rm -rf $$d; \
 	  if [ $$rc -ne 0 ]; then echo "rtl-check: vvp exited with $$rc" >&2; exit 1; fi; \
 	  if [ "$$n" -ne 1 ]; then echo "rtl-check: the testbench did not run to its end" >&2; exit 1; fi
+
+# The column ADC's logic: Verilator and Icarus lint (both silent), then its Icarus testbench as
+# rtl-check runs the sequencer's; failures = N is its figure.
+ADC_SRC := rtl/adc.sv
+ADC_TB  := rtl/tb/adc_tb.sv
+
+.PHONY: adc-check
+
+adc-check:
+	@mkdir -p $(RTL_BUILD)
+	@d=$$(mktemp -d $(RTL_BUILD)/adc.XXXXXX) || exit 1; \
+	  $(VERILATOR) --lint-only -Wall $(ADC_SRC) > $$d/lint.log 2>&1 \
+	    || { cat $$d/lint.log; rm -rf $$d; exit 1; }; \
+	  $(IVERILOG) -g2012 -Wall -s adc -o $$d/adc.vvp $(ADC_SRC) > $$d/lint.log 2>&1; rc=$$?; \
+	  if [ $$rc -ne 0 ] || [ -s $$d/lint.log ]; then cat $$d/lint.log; rm -rf $$d; exit 1; fi; \
+	  $(IVERILOG) -g2012 -Wall -s adc_tb -o $$d/adc_tb.vvp $(ADC_TB) $(ADC_SRC) \
+	    || { rm -rf $$d; exit 1; }; \
+	  $(VVP) -n $$d/adc_tb.vvp > $$d/adc-check.log 2>&1; rc=$$?; \
+	  cat $$d/adc-check.log; cp $$d/adc-check.log $(RTL_BUILD)/adc-check.log; \
+	  n=$$(grep -c '^failures = [0-9][0-9]*$$' $$d/adc-check.log); rm -rf $$d; \
+	  if [ $$rc -ne 0 ]; then echo "adc-check: vvp exited with $$rc" >&2; exit 1; fi; \
+	  if [ "$$n" -ne 1 ]; then echo "adc-check: the testbench did not run to its end" >&2; exit 1; fi

@@ -45,6 +45,6 @@ Xidle15 VDD VSS VSS VDD VIDLE bus colsel
 * the bus is each column select's own drawn Metal3 segment, so sixteen selects make it
 * core: column sink on col, unity-gain buffer from bus
 Xcore VDD VSS IBIAS col bus OUT OUT core
-* column clamp, active while the column is selected
-Xclamp VDD VSS csel col colclamp
+* column clamp, active while the column is selected and through the hold reset
+Xclamp VDD VSS csel crst col colclamp
 .ends channel

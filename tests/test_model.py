@@ -150,3 +150,62 @@ def test_dynamic_range():
 def test_expected_range_of_normal_reads():
     assert model.expected_range(1.0, 2) == pytest.approx(2 / math.sqrt(math.pi), rel=1e-6)
     assert model.expected_range(1e-4, 10) == pytest.approx(3.0775e-4, rel=1e-4)
+
+
+# noise by kit instance and schematic device
+
+def test_noise_parts_split_flicker_from_thermal_and_join_an_instance_elements():
+    freq = np.array([1.0, 2.0])
+    names = ["frequency",
+             "onoise_n.xa.x1.nsg13_hv_nmos", "onoise_n.xa.x1.nsg13_hv_nmos_flicker",
+             "onoise_n.xa.x1.nsg13_hv_nmos_flicker", "onoise_n.xa.x1.nsg13_hv_nmos_idid",
+             "onoise_d.xa.x2.d1", "onoise_d.xa.x2.d1_1overf", "onoise_d.xa.x2.d1_id",
+             "onoise_d.xa.x2.d2", "onoise_d.xa.x2.d2_id",
+             "onoise_spectrum"]
+    # densities so that each band power over 1..2 Hz is the square of the column's value
+    data = np.column_stack([freq] + [[v, v] for v in (5, 3, 0, 4, 2, 0, 2, 1, 1, 6)])
+    parts = model.noise_parts(freq, names, data, 1.0, 2.0)
+    assert parts["xa.x1"] == (pytest.approx(4.0), pytest.approx(3.0))
+    assert parts["xa.x2"] == (pytest.approx(math.sqrt(5.0)), pytest.approx(0.0))
+
+
+def test_noise_of_an_unnamed_instance_fails():
+    parts = {"xa.x1": (3.0, 4.0), "xa.x2": (1.0, 0.0), "xb.x7": (1.0, 1.0)}
+    names = {"xa.x1": ("amp", "Min_p"), "xa.x2": ("amp", "Min_p")}
+    with pytest.raises(model.NoiseError, match="xb.x7"):
+        model.by_schematic_device(parts, names)
+    names["xb.x7"] = ("pixel", "Msf")
+    table = model.by_schematic_device(parts, names)
+    assert table[("amp", "Min_p")] == (pytest.approx(math.sqrt(10.0)), pytest.approx(4.0))
+    assert model.noise_group("pixel", "Msf") == "follower"
+    assert model.noise_group("core", "Mb") == "sink"
+    assert model.noise_group("pixel", "Msel") == "rest"
+
+
+# burst reads
+
+FREQ = np.geomspace(1.0, 10e9, 20 * 10 + 1)
+
+
+def test_burst_of_one_is_the_whole_band():
+    psd = 1e-16 / (1 + (FREQ / 10e6) ** 2)
+    whole = model.band_rms(FREQ, np.sqrt(psd), 1.0, 10e9)
+    assert model.burst_rms(FREQ, psd, 1.0, 10e9, 1, 100e-9) == pytest.approx(whole, rel=0.01)
+
+
+def test_burst_averages_white_noise_as_one_over_n():
+    # a pole at 10 MHz: samples 1 us apart are uncorrelated
+    psd = 1e-16 / (1 + (FREQ / 10e6) ** 2)
+    whole = model.band_rms(FREQ, np.sqrt(psd), 1.0, 10e9)
+    for count in (2, 4, 8):
+        got = model.burst_rms(FREQ, psd, 1.0, 10e9, count, 1e-6)
+        assert got == pytest.approx(whole / math.sqrt(count), rel=0.03)
+
+
+def test_burst_leaves_flicker_mostly_in_place():
+    psd = 1e-12 / FREQ
+    whole = model.band_rms(FREQ, np.sqrt(psd), 1.0, 10e9)
+    got = model.burst_rms(FREQ, psd, 1.0, 10e9, 8, 100e-9)
+    # 1/f power per decade is equal: the burst removes only the decades above 1/(N T)
+    assert got / whole == pytest.approx(math.sqrt(math.log(1 / (8 * 100e-9)) / math.log(10e9)),
+                                        rel=0.05)

@@ -79,3 +79,45 @@ def test_extracted_device_with_no_schematic_match_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.schematic_names(extracted, schematic)
     assert netlist.schematic_names(extracted, schematic, only={"x0"}) == {"x0": "x1.xmn"}
+
+
+SIZED = """sized pair: the schematic with fingers and a capacitor
+.subckt cell A B VSS
+XMn A B VSS VSS sg13_hv_nmos w=4u l=0.5u ng=2 m=1
+XC1 A VSS cap_cmim w=10e-6 l=10e-6 m=1
+.ends
+"""
+DRAWN = """drawn: two fingers, the capacitor, a dummy and a parasitic capacitance
+.subckt cell A B VSS
+X0 A B VSS VSS sg13_hv_nmos w=2u l=0.5u
+X1 VSS B A VSS sg13_hv_nmos w=2u l=0.5u
+X2 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u
+X3 A VSS cap_cmim w=10u l=10u
+C0 A B 1f
+.ends
+"""
+
+
+def _sized(text):
+    return netlist.cell_devices(netlist.logical_lines(text), "cell", sizes=True)
+
+
+def test_drawn_fingers_add_up_to_their_schematic_device():
+    names = netlist.match_devices(_sized(DRAWN), _sized(SIZED))
+    assert names == {"x0": "xmn", "x1": "xmn", "x2": netlist.DUMMY, "x3": "xc1"}
+
+
+@pytest.mark.parametrize("slip", [
+    ("X1 VSS B A VSS sg13_hv_nmos w=2u", "X1 VSS B A VSS sg13_hv_nmos w=1u"),   # a finger short
+    ("X1 VSS B A VSS sg13_hv_nmos w=2u l=0.5u", "X1 VSS B A VSS sg13_hv_nmos w=2u l=1u"),
+    ("X3 A VSS cap_cmim w=10u", "X3 A VSS cap_cmim w=5u"),
+    ("X3 A VSS cap_cmim", "X3 A B cap_cmim"),                                   # wrong net
+])
+def test_drawn_devices_that_do_not_match_fail(slip):
+    with pytest.raises(netlist.NetlistError):
+        netlist.match_devices(_sized(DRAWN.replace(*slip)), _sized(SIZED))
+
+
+def test_a_subcircuit_first_definition_is_kept_as_in_ngspice():
+    deck = "title\n.subckt a X\nR1 X 0 1k\n.ends\n.subckt a X\nR2 X 0 2k\n.ends\nX1 n a\n"
+    assert [d[0] for d in netlist.flatten(netlist.logical_lines(deck))] == ["x1.r1"]

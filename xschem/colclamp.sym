@@ -20,6 +20,9 @@ T {VSS} 5 30 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=CSEL dir=in}
 L 7 -80 0 -60 0 {}
 T {CSEL} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=CRST dir=in}
+L 7 -80 30 -60 30 {}
+T {CRST} -55 24 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=COL dir=inout}
 L 7 80 0 60 0 {}
 T {COL} 55 -6 0 1 0.2 0.2 {}

@@ -1,0 +1,2 @@
+* load
+Cload out 0 5p

@@ -1,0 +1,5 @@
+include = "core.limits.toml"
+
+[[cell]]
+name = "core"
+layout = "build/layout/core.gds"

@@ -1,0 +1,1 @@
+* channel, extracted by Magic

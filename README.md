@@ -14,13 +14,13 @@ reads that value as often as the host asks within one integration period.
 ## Block diagram
 
 ```
- host (bench): clk rst_n frame rd addr[3:0]  <-- ready valid       VDDD 1.2 V | VDD 3.0-3.6 V
+ host (bench): clk rst_n frame offset rd addr[3:0] mode count  <-- ready valid   VDDD 1.2 V | VDD 3.0-3.6 V
       |
  [sequencer.sv, d_cosim] --flush drst crst smp rsel[15:0] csel--> [lvlsh x21] --gates 0/VDD (DRST: VAB/VDD), VRST VAB/VDD-->
                                                               |
  PD0..15 (bench photodiodes) -> [column: 16 x pixel] --COL--> [colsel] --BUS--> [core: amp] --OUT--> 5 pF
                                         |   |             15 idle colsel on BUS   |
-                                        |   +-- [colclamp] (while CSEL is high)   |
+                                        |   +-- [colclamp] (while CSEL or CRST)   |
                                         +------- [core: colsrc] <--- IBIAS 10 uA (bench)
 ```
 
@@ -38,20 +38,23 @@ remains. lvlsh: an lv inverter and cross-coupled NANDs on VDDD, so the hv latch'
 make before they break, an hv latch with long PMOS pull-ups, isolating inverters and hv output
 inverters whose low rail is VLO (VAB for DRST, the anti-blooming clamp, and for VRST); it is
 drawn (layout/lvlsh.tcl) and keeps its nodes within 0.11 V of the rails. colclamp: a follower
-matched to the pixel's with its gate at VDD/3, on COL while CSEL is high, so an over-lit read
-stays off the buffer's floor (schematic, not drawn yet). colsel:
+matched to the pixel's with its gate at VDD/3, on COL while CSEL or CRST is high, so an over-lit
+read stays off the buffer's floor and the hold reset does not pull COL below ground; it is drawn
+at the column's foot (layout/colclamp.tcl, 20.6 x 46.3 um). colsel:
 hv transmission gate, drawn (layout/colsel.tcl, 20 x 9 um) with its own Metal3 segment of the
 output bus, so sixteen selects make the bus. core: amp (hv PMOS input pair, Miller Cc with rppd Rz) + colsrc (one hv
 NMOS sink, 5 uA) + the bias diode; it is drawn in Magic (layout/core.tcl) and simulated
 extracted. spice/column.spice and spice/channel.spice are the levels above the cells;
 rtl/sequencer.sv the sequencer (ready and valid for the host, one pending request, flush for
-VRST).
+VRST, and the read modes: single, a burst of up to eight samples of one row 80 ns apart, a window
+of up to sixteen rows at 200 ns a row, and the offset frame).
 
 ![core layout](doc/plots/core_layout.png)
 
 ![pixel layout](doc/plots/pixel_layout.png) ![four abutted pixels](doc/plots/pixel_strip.png)
 ![column of sixteen pixels](doc/plots/column_layout.png)
 ![column select layout](doc/plots/colsel_layout.png) ![level shifter layout](doc/plots/lvlsh_layout.png)
+![column clamp layout](doc/plots/colclamp_layout.png)
 
 ## Channel ports (spice/channel.spice)
 

@@ -76,28 +76,42 @@ the falling edge before the rising edge meant to accept it and drops at the fall
 The sequencer accepts it at that rising edge when ready is high. The host asks a priming frame
 (accepted at 510 ns, the first rising edge after the reset flush) and, after t_int, the sampling
 frame (5150 ns). It asks row 5 during the sampling frame and row 2 while row 5 is read, so both
-wait in the sequencer's pending slot (second review, case 1). Three more reads of row 5 and then
-one of every other row follow, 400 ns apart, so that the gain and offset are fitted over every
-in-span level and every address is read.
+wait in the sequencer's pending slot (second review, case 1). A burst of three samples of row 5,
+a window of all sixteen rows from row 9, an offset frame and a window of seven rows from row 9
+follow, each asked one cycle after the one before it has left the slot, so the sequencer never
+idles between them. The offset frame is asked during the first window and the last window during
+the offset frame, so both interlocks run. The window reads every row and fits gain and offset
+over every in-span level in 3.3 us, where sixteen single reads took 6.4 us, and it reads the dark
+row 10 right after the over-lit row 9. The bench stops at 13.53 us, as before.
 
 Row 9 is over-lit and the other 15 rows sit at in-span levels, about 43 mV of hold apart at tt. The
-levels are dark, then 0.12 + 0.88 (j - 1) / 13 of i_bot for j = 1 to 14, placed so that
+levels are dark (row 10), then 0.12 + 0.88 (j - 1) / 13 of i_bot for j = 1 to 14, placed so that
 neighbouring levels sit on rows far apart. The first lit level is 0.12 i_bot because the pixel
 compresses light near dark (the first ~0.07 i_bot moved hold 13 mV where ~45 mV is linear, typ at
-tt, 2026-12-22, Design failures). Rows 0, 3, 9 and 14 see other light in the priming frame (row 0
+tt, 2026-12-22, Design failures). Rows 3, 9, 10 and 14 see other light in the priming frame (row 10
 over-lit, row 3 at i_bot, rows 9 and 14 dark) and change to their own light in the priming frame's
-DRST. The sampling frame must forget the priming frame (review of the first cut, F10).
+DRST. The sampling frame must forget the priming frame (review of the first cut, F10). The light
+is off from the offset frame on, because the benches' photocurrents are about a thousand times a
+real scene's, and the 480 ns from the offset frame's DRST to the end of its SMP would otherwise
+integrate a tenth of the span.
 
-The post script takes every hold 10 ns after the sampling frame. In-span holds must fall as the
-photocurrent rises, with neighbours at least 40 mV apart, and each pair that does not counts in
-hold_errors. This catches a sample of an un-reset photodiode, which lands at one level whatever the
-light (design review R1). A read is OUT 30 ns after valid rises (valid is high from CSEL + 160 ns
-to CSEL + 200 ns). We fit gain and offset to the first read of each in-span row against its hold. A
-read is right when it lies within 5 mV of gain x hold + offset of the row it asked for, and nearer
-to that row than to any other. A misplaced address bit reads the wrong row (design review R2). The
-over-lit row must read more than 20 mV x gain below the lowest in-span read. typ prints
-wrong_reads, hold_errors, hold_span_v (the dark row's hold minus the over-lit row's), gain, every
-read (`read<n>_row<r>_v`) and every hold (`hold<r>_v`).
+The post script takes every hold 10 ns after the sampling frame and after the offset frame.
+In-span holds must fall as the photocurrent rises, with neighbours at least 40 mV apart, and each
+pair that does not counts in hold_errors, as does any offset-frame hold more than 20 mV from the
+dark row's. This catches a sample of an un-reset photodiode, which lands at one level whatever the
+light (design review R1). A read is OUT 30 ns after valid rises (each valid is 40 ns wide). We fit
+gain and offset to the first read of each in-span row against its hold. A read is right when it
+lies within 5 mV of gain x hold + offset of the row it asked for, and nearer to that row than to
+any other; the reads after the offset frame are checked against the offset frame's holds. A
+misplaced address bit reads the wrong row (design review R2). The over-lit row must read more than
+20 mV x gain below the lowest in-span read. typ prints wrong_reads, hold_errors, hold_span_v (the
+dark row's hold minus the over-lit row's), gain, every read (`read<n>_row<r>_v`) and every hold
+(`hold<r>_v`, `offset_hold<r>_v`), and for the modes: burst_spacing_ns and burst_spread_mv (the
+burst's samples), window_row_ns (valid to valid), window_settle_ns and window_settle_mv (each
+window read from its row's edge to within 2 mV of its final value, and its distance from that
+value at valid, worst of the window), dark_after_overlit_settle_ns and dark_after_overlit_mv,
+window_vs_single_mv (a row read in the window against its single read), offset_hold_spread_mv and
+offset_dark_shift_mv (the offset frame's holds against the dark row's).
 
 ## inl
 
@@ -300,10 +314,20 @@ three run in turn. A one-cycle rd while ready is low is refused and never served
 together the frame goes first. Every row decodes to itself. A reset in the middle of SMP with a
 read waiting takes every output low at once, and the flush and a DRST come again before the next
 SMP (design review R1). A read asked at once after a reset while idle waits for the flush. At the
-end no accepted request may be lost, and flush pulses must have been seen in every phase. Every
-wait has a time-out and a watchdog ends the run at 200 us (the scenarios take about 30 us), so a
-fault fails a named check instead of hanging. The planted faults seq_no_flush and seq_swap_bits
-must each give failures above 0.
+end no accepted request may be lost, and flush pulses must have been seen in every phase.
+
+The read modes add their own checks: valid at CSEL + 160 ns and 40 ns wide, a burst's samples
+80 ns apart and exactly as many as asked, a window's rows in order 200 ns apart with 20 ns of
+CSEL alone and no RSEL between them, CSEL's width in each mode, and an offset frame's DRST of
+400 ns with CRST 40 ns after it. The scenarios add bursts of 3, 1 and 8 samples and a count cut to
+8, windows of 5, 16 (wrapping past row 15) and 1 rows, mode 3 read as single, an offset frame from
+idle with exact output words, a frame asked during a burst and during a window, an offset frame
+during a window and a window during it, a single read and a burst during an offset frame, each
+mode asked during each other, an offset frame and a window asked together (the frame goes
+first), and a reset in the middle of a window with a frame waiting (both dropped). Every wait has
+a time-out and a watchdog ends the run at 200 us (the scenarios take about 50 us), so a fault
+fails a named check instead of hanging. The planted faults seq_no_flush, seq_swap_bits and
+seq_window_short (a window one row short) must each give failures above 0.
 
 ## offset
 

@@ -1,7 +1,8 @@
 # Cells
 
-The channel is built from seven leaf cells drawn in xschem (xschem/*.sch). Each sheet carries a
-short reason beside every sized device. This page keeps the longer reasons, the operating
+The channel is built from seven leaf cells drawn in xschem (xschem/*.sch). Each sheet is wired
+along its signal path, with labels only on ports, supplies and the internal nets whose names the
+benches use, and carries a short reason beside every sized device. This page keeps the longer reasons, the operating
 points behind them and the ports. All devices are sg13_hv (thick oxide) except the level
 shifter's input inverters, which run on VDDD.
 
@@ -179,7 +180,8 @@ pixel inside the span holds COL well above that level, and Mcl stays in weak inv
 |---|---|
 | VDD | 3.0-3.6 V, the divider and the clamp's drain |
 | VSS | ground and the NMOS bodies |
-| CSEL | the column select's gate line; the clamp acts only while it is high |
+| CSEL | the column select's gate line; the clamp acts while it is high |
+| CRST | the hold reset line; the clamp acts while it is high too |
 | COL | the column line |
 
 - vg is 0.332 VDD from an rhigh divider (unit segments 10/1 um, 20 above and 10 below, about
@@ -194,6 +196,17 @@ pixel inside the span holds COL well above that level, and Mcl stays in weak inv
   every in-span read then moved by 2-5 mV, because the follower's channel charge at the start of
   a read depends on where COL idled.
 - Cvg (cap_cmim, about 1 pF) holds vg while Mcl's gate charge changes at the CSEL edge.
+- Mfr, beside Men with its gate on CRST, holds COL up through the hold reset. CRST's flush pulls
+  all sixteen holds from about 2.6 V to VAB at once, and their followers' gates pulled COL and
+  every unselected sfd node to -0.13 V, which put 3.73 V across each off Msel at 3.6 V. With Mfr,
+  COL sits near 0.5 V during CRST and its lowest point over a frame and four reads is -0.05 V
+  (SMP onto eight over-lit holds). COL drops back to 0 V before SMP ends, so every hold takes the
+  same small step. The stress bench gives 0.081 V over VDD at ff_hot and 0.091 V at ss_cold with
+  3.6 V (2026-12-24), against 0.134 and 0.103 V before.
+- We tried a higher vg, 10/28 of VDD, for more room above the buffer's floor (COL 0.158 V at
+  ss_cold in the clamp's own bench), and the inl bench went from 0.197 to 0.357 % at ss_hot and
+  from 0.188 to 0.244 % at ss_cold, because Mcl already conducts at the span bottom there. The
+  divider stays at VDD/3.
 
 | Corner | Dark to over-lit read, before | With the clamp | Over-lit OUT, before | With the clamp |
 |---|---|---|---|---|
@@ -205,8 +218,30 @@ pixel inside the span holds COL well above that level, and Mcl stays in weak inv
 
 These come from the settle bench (`signoff sim ... settle`, 2026-12-23) on the extracted pixel,
 select, driver and core with the clamp from its schematic, before the column was extracted whole.
-The clamp is not drawn yet. A clamp whose gate is driven by a comparator sensing COL would hand
-over sharply and leave the span bottom untouched; it is not built.
+A clamp whose gate is driven by a comparator sensing COL would hand over sharply and leave the
+span bottom untouched; it is not built.
+
+### Drawing
+
+The clamp is drawn in layout/colclamp.tcl, 20.6 x 46.3 um, the pixel's width, so it sits at the
+foot of the column with COL and VDD on the pixel's Metal2 lines. The divider is one array of 30
+rhigh segments of 10/1 um at a 1.48 um pitch, 10 for Rbot below and 20 for Rtop above, so both
+resistors are made of the same segment. Cvg (19.4 x 34.02 um, the sheet's 660 um2 in a plate that
+fits the width) lies over the divider on Metal5 and TopMetal1, with its VSS plate shielding
+everything below. Mcl, Men and Mfr sit in one row above the VSS rail. The extraction gives vg
+0.334 VDD (0.332 on the sheet), 8.6 fF of wiring from vg to VSS and 3.9 fF from COL to VSS. Its
+own configuration, signoff/colclamp.toml, judges the floor that the clamp holds with CSEL high,
+an ideal 5 uA sink and no pixel on the column (row colclamp_floor, at least 0.1 V, where the
+core's sink still carries 88 % of its current):
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv |
+|---|---|---|---|---|---|
+| COL floor (V) | 0.234 | 0.102 | 0.128 | 0.373 | 0.211 |
+
+These come from `signoff run signoff/colclamp.toml` (2026-12-24). CRST alone gives the same
+levels. The margin at ss_cold is thin: in a mismatch run of the clamp alone at ss_cold (20
+samples, a copy of the configuration with samples set) the floor spread down to 0.096 V, and 3 of
+the 20 samples fell below 0.1 V. No row judges the floor under mismatch.
 
 ## lvlsh
 
@@ -406,3 +441,181 @@ colsrc is the column current sink Mcol, one 10/2 finger mirrored from the bias d
 two fingers at IBIAS 10 uA), so I_col is 5 uA. core holds the amplifier, colsrc and Mb, and it is
 the drawn cell (layout/core.tcl): ports VDD, VSS, IBIAS, COL, INP, INN, OUT. The channel ties INN
 to OUT.
+
+## ramp
+
+The ramp is the column ADC's shared reference (first cut, schematic only). It is a Miller
+integrator that sinks a mirrored copy of IRAMP out of its virtual ground, so the current
+source's Vds stays fixed and the ramp stays straight, and every column couples RAMP onto its
+comparator through C2. Its amplifier is the buffer's two-stage topology, sized afresh for 20 pF
+on RAMP and for fast settling of its start and step levels.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| IRAMP | in | 1 uA sunk into Mdi; sets the slope |
+| RST | in, VDD level | high: Cr shorted, RAMP follows the reference |
+| STEP | in, VDD level | low: reference rhi (the level during AZ); high: rlo, about 104 mV lower |
+| FAST | in, VDD level | high: 10-bit mode, four times the current |
+| RAMP | out | the ramp, for 10 to 20 pF |
+
+While RST is high the amplifier follows INP, which sits on rhi or rlo of a reference made of
+Mpr's 20 uA in Rstep and the diode Mrd. A charge step onto Cr is impossible while Mrst holds it
+shorted, so STEP moves the reference instead, from rhi to rlo after AZ, and every comparator
+starts on the same side. When RST falls, Msk draws IRAMP out of INN and RAMP rises at IRAMP/Cr:
+43.5 mV/us at tt, 0.71 V in 4096 counts of 4 ns. With FAST high, Mfast adds Mfk's three units,
+so the slope is four times steeper while the step and the bias stay the same. With FAST low,
+Mdump takes Mfk's current to VDD, so those units stay saturated and a change of mode does not
+kick the mirror gate.
+
+The count starts 150 ns after RST falls. A Miller integrator lags its ideal line by
+slope/(2 pi UGF), about 1.5 mV in 12-bit mode and 6 mV in 10-bit mode, and the lead-in lets that
+lag settle; the larger step (104 mV) pays for the rise during the lead-in. In a conversion, AZ
+ends 500 ns after RST rises and STEP rises then, RST falls 300 ns later, and the count starts at
+950 ns. IRAMP is 1 uA into a node at 1.22-1.33 V, and the cell draws about 104 uA from VDD.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv |
+|---|---|---|---|---|---|
+| start level (V) | 0.795 | 0.882 | 0.808 | 0.694 | 0.693 |
+| step, 12-bit (mV) | 104.4 | 113.5 | 115.4 | 95.5 | 95.0 |
+| step left when a 10-bit count starts (mV) | 80.9 | 92.2 | 95.1 | 69.5 | 69.1 |
+| window over 4096 counts (V) | 0.713 | 0.649 | 0.647 | 0.787 | 0.787 |
+| slope error 12-bit / 10-bit (% of window) | 0.0002 / 0.0012 | 0.0004 / 0.0007 | 0.0004 / 0.0011 | 0.001 / 0.0045 | 0.0005 / 0.0051 |
+| start / step settling to 0.1 code (ns) | 241 / 172 | 257 / 182 | 307 / 222 | 329 / 226 | 292 / 228 |
+| power with IRAMP (mW) | 0.348 | 0.315 | 0.315 | 0.381 | 0.316 |
+
+These come from the adc_ramp bench on the schematic with 20 pF on RAMP (`signoff sim` at each
+corner, 2026-12-24); its rows are in signoff/lavra-scan.toml. Not yet done: mismatch, the
+drawing, and the ramp's noise. A .noise run of the ramp alone (tt models at 85 C, reset mode,
+60 kHz-1 GHz) puts about 95 uV rms on RAMP against the plan's 20 uV line; meeting that at this
+settling speed needs about 1 mS of input gm and tens of pF of reference capacitance, beyond the
+0.6 mW shared budget. The ramp drives 10-20 pF, about sixteen columns; a real array needs a
+scaled output stage or a buffer. The window at cap wcs is only 1 % above 0.64 V, so IRAMP may be
+at most about 1 % low.
+
+## comparator
+
+The comparator is the column ADC's decision cell (first cut, schematic only). S_in (Msin)
+connects C1 to COL only while CONV is high, and C1 and C2 (2 pF each) sum COL and RAMP onto the
+preamplifier's input x. The preamplifier is one NMOS common source, M1, whose load Mp1 has its
+gate on VSS, so the cell needs no bias line. While AZ is high, Maz closes M1 around itself and x
+stores the trip point. Co1 on o1 limits the band. M2 and Mp2 are a ratioed copy of stage one, so
+they trip where AZ left o1. Mls and an lv inverter bring OUT down to VDDD, and OUT rises when the
+ramp crosses the pixel's level.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| VDDD | supply | logic supply for OUT |
+| CONV | in, 0/VDD | high: C1 on COL (S_in); needs at least COL + 1.9 V |
+| AZ | in, 0/VDD | high: x shorted to o1; needs at least 2.4 V |
+| COL | in | the column |
+| RAMP | in | the shared ramp |
+| OUT | out, VDDD | rises at the flip, low from AZ until then |
+
+A conversion must keep an order. CONV rises before the ramp resets, because a ramp reset onto a
+floating C1 plate pulls it to -0.19 V. AZ closes once COL has settled on the reference (150 ns
+with a 10 kOhm follower and 1.1 pF) and stays closed at least 480 ns; an AZ that starts with S_in
+leaves a residue that depends on the previous row (0.98 ns of delay spread at ss_hot). STEP
+follows AZ, then the pixel is selected, and the count starts at 1 us. M2 is a fifth stronger
+than its share, so OUT stays low while AZ is closed; the latches take OUT's first rise during
+the count.
+
+Sizes: Msin 2/0.45 (about 1 kOhm), C1 and C2 each two halves of 19 x 35 um (to be drawn C1a C2a
+C2b C1b, x on the top plates), M1 4 x 10/1 (170 uS at 9 uA, tt), Mp1 4 x 0.5/20, Maz 0.6/0.45,
+Co1 9 x 9 um (0.12 pF), M2 12/1, Mp2 0.5/20, Mls 1/0.45, Mpl lv 0.15/10, Mop and Mon lv 2/0.13
+and 1/0.13. The current follows (VDD - |Vtp|)^2 and the mobility: 6.0 uA at ss_hot, 10.4 uA at
+ff_hot.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv |
+|---|---|---|---|---|---|
+| delay 12/10-bit (ns) | 140.9/101.1 | 143.1/103.6 | 219.4/154.2 | 147.3/103.5 | 176.2/125.8 |
+| delay spread over the window 12/10-bit (ns) | 0.128/0.177 | 0.210/0.270 | 0.442/0.534 | 0.084/0.131 | 0.216/0.287 |
+| offset at the flip 12/10-bit (mV) | 6.02/17.28 | 6.12/17.70 | 9.37/26.35 | 6.29/17.69 | 7.53/21.50 |
+| kickback on COL 12/10-bit (mV) | 0.044/0.135 | 0.039/0.160 | 0.033/0.141 | 0.049/0.206 | 0.044/0.178 |
+| power 12-bit (uW) | 31.75 | 24.54 | 18.20 | 38.32 | 21.42 |
+| comparator noise at COL (uV) | 23.8 | 19.6 | 27.8 | 34.2 | 32.8 |
+| AZ kT/C at COL (uV) | 65.0 | 59.7 | 70.9 | 71.0 | 71.0 |
+
+These come from the adc_comparator bench on the schematic (`signoff sim` at each corner,
+2026-12-24), whose rows are in signoff/lavra-scan.toml, except the two noise lines, which come
+from a .noise run at the trip point (10 kHz to 1 GHz at o1, divided by the gain from RAMP) kept
+outside the project; a transient at ff_hot with M1's noise injected gave 31.5 uV against 34.2.
+Each bench run makes five conversions at each slope; the first only primes, and COL sits 0, 0.2,
+0.4 and 0.55 V below the reference behind 10 kOhm and 1.1 pF. The delay is a fixed offset of
+about 35 codes in 12-bit mode and 25 in 10-bit mode. Over 20 mismatch samples at tt, C1 against
+C2 gives a gain sigma of 0.049 % (row adc_cmp_gain_sigma), and the delay's own bend stays at
+0.006 ns or less. Known limits: stage one's band is 0.5-1.3 MHz at its trip point, not the plan's
+7 MHz, because the 35 uV noise line needs it at this current; M2, Mls, Mp1 and Mp2 see VDD from
+gate to source, 3.6 V at the top of the supply (the stress bench does not run the converter
+yet); VDD ripple reaches x at about 3 %, common to every column, so a shared bias port would be
+better; S_in kicks COL by 3.5-5.3 mV as it opens after a conversion; about 0.1 LSB of the
+previous row remains at ss_hot. Not done yet: the drawing and its extraction.
+
+## refrow
+
+The reference row is the column ADC's dark reference (first cut, schematic only), one a column.
+It is five pixels' front ends with their photodiodes and their holds joined, read through one
+follower. It shares the pixel's VRST, DRST, CRST and SMP lines, so it is reset and sampled with
+every frame and its hold carries the dark level of the present corner, supply and temperature,
+with the pixel's reset mix and SMP pedestal. A conversion reads it first, and the comparator's
+auto-zero stores its COL level. Each pixel's code is then measured against it, which removes the
+follower's Vgs and the soft reset's level from the code (design review J2).
+
+| Port | Function |
+|---|---|
+| VDD | 3.0-3.6 V, the follower's drain through Msel1 |
+| VRST | the pixel's reset line |
+| PD | the five joined photodiodes; left open in the channel |
+| DRST, CRST, SMP | the frame lines shared with the sixteen rows |
+| RSEL | the reference row's own select |
+| COL | the column line |
+| VSS | ground and the NMOS bodies |
+
+- Every device is the pixel's at the pixel's size. With five copies the charge per fF of hold is
+  the pixel's: the soft-reset current per capacitor, the SMP charge and off leak, and the share
+  ratio (0.507 for both at tt). A 4x hold with the same switches would shift the soft-reset
+  level by about n Ut ln 4, some 50 mV.
+- The photodiodes are the pixel's dantenna. In the layout a Metal5 shield on VSS is to cover them,
+  so they carry the pixel's dark current and collect no light; the sheet cannot show the shield.
+- Only Msf1 is read, at the pixel's 5 uA and so at its Vgs. Msel2-5 have their gates on VSS, so
+  Msf2-5 stay on the joined hold as four unselected pixels' followers. They are needed because a
+  read lifts a hold through its follower's gate as COL rises from 0 V (about 42 mV in a pixel);
+  with one follower the reference took a fifth of that lift and read 31 mV below a dark pixel.
+- The joined hold is 1270 fF at tt, so its frozen kT/C is 0.45 of a pixel's (57 uV against
+  127 uV). Four copies would sit at exactly half, with nothing to spare.
+- Its dark level is an average of five soft resets. Between columns it spreads 7.3 mV sigma at
+  COL, against 12.6 mV for a pixel (adc_refrow over 20 mismatch samples at tt, margin sigma
+  13.6 mV; four sigma of it, 54 mV, fits inside the 65 mV step).
+
+The adc_refrow bench reads the reference and one dark pixel on a 5 uA sink after a flush and two
+frames, each 300 ns after its RSEL rises (row adc_refrow_margin, -4 to +14 mV, at 3.0 and 3.6 V).
+With the drawn pixel the reference reads 1.5-3.9 mV above the dark pixel at every corner and both
+supplies, while VDD minus the dark hold moves from 0.83 to 1.09 V. With both cells as schematics
+it reads 2.7-3.6 mV below, 0.4 mV inside the row's lower limit, so the drawing of the reference
+row must keep its extraction close to the pixel's.
+
+## ADC logic (rtl/adc.sv)
+
+The shared counter holds its count in binary and its Gray code in flip-flops, so exactly one bit
+of the bus changes at each 4 ns edge; it counts 0-4095, or 0-1023 with fast. Each column
+captures the Gray code in twelve flip-flops clocked by its comparator's output, keeping only the
+first rising edge of a conversion (a flag stored at the start), so a chattering comparator
+keeps its first code, and a comparator that never rises during the count, or is already high at
+its start, reads full scale. The code is converted to binary in the count clock's domain, and
+valid rises four count cycles after the last count. A plain yosys synthesis with the kit's
+typical library (not yet the project's flow) gives 249 cells, 60 flip-flops, 29 of them a
+column's. `make adc-check` runs Verilator and Icarus lint and the self-checking testbench
+(rtl/tb/adc_tb.sv: flips at known counts in both modes, random flips, full scale, a flip in count
+0, chatter, a start while busy, the one-bit Gray property at every edge, and the reset test on
+every output), row adc_logic. The planted fault adc_late_latch makes the Gray bus lead the count
+by one, so every code is one count late (47 failed checks).
+
+The sequencer does not yet ask for conversions. It will need a convert bit beside rd with the
+10/12-bit choice, the lines CONV, AZ, RAMP_RST, RAMP_STEP, RAMP_FAST and the reference row's
+RSEL through level shifters, and the code with its valid; the 250 MHz count clock must come from
+the same source as the 20 ns clock, five count cycles to a sequencer cycle. On the 20 ns grid a
+conversion runs: CONV, the reference's RSEL and RAMP_RST at 0 ns, AZ from 160 to 500 ns, STEP at
+520 ns, the reference deselected at 540 ns and the pixel selected at 560 ns, RAMP_RST released
+at 820 ns, the count from 980 ns for 4096 x 4 ns, and the code 16 ns after it ends: about 17.4 us
+(5.1 us in 10-bit mode).

@@ -127,6 +127,13 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
   fails a named check.
 - Parallel `rtl-check` runs overwrote one testbench binary: each compiles in its own folder.
 - A relative .vvp path is not found from a bench's run folder: the path uses `$ROOT`.
+- Icarus 12 with -Wall prints 'sorry: constant selects in always_* processes are not fully
+  supported' for a bit-select such as `count[3]` inside `always_comb`, which broke rtl-lint's
+  silence when the read modes came in. Fix: the whole vector is compared (`count > 4'd7`).
+- `git apply` run below the repository root skips every path without a word, so fault patches
+  applied that way in a copy under build/ changed nothing and all three sequencer faults looked
+  uncaught (`failures = 0`). Fix: checks of a patch by hand use `patch -p1` in a copy outside the
+  repository; signoff applies the planted faults itself.
 
 ## Sequencer through the OpenROAD flow
 
@@ -230,8 +237,15 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
 - **The hold flush still pulls COL below ground.** Same bench, after both fixes: when CRST's flush
   pulls all sixteen holds from about 2.5 V to VAB, the followers' gate capacitance carries the
   fall onto COL and the sfd nodes, to -0.103 V at ss_cold and -0.134 V at ff_hot. Msel then has
-  3.73 V across it, over the stress row's VDD + 0.1 V. Not mended: a slower flush edge, or a
-  stronger hold on COL during the frame, would do it. It stands in signoff/pending.
+  3.73 V across it, over the stress row's VDD + 0.1 V. Fix: the column clamp acts through CRST
+  as well as CSEL (Mfr beside Men), so COL sits near 0.5 V while the holds fall. stress_device
+  0.081 V at ff_hot and 0.091 V at ss_cold with 3.6 V, COL's lowest -0.05 V (stress bench,
+  2026-12-24).
+- **A higher clamp level bent the span bottom.** inl bench, clamp divider at 10/28 of VDD in
+  place of VDD/3, to lift the clamp's own floor (0.102 V at ss_cold) further from 0.1 V: inl went
+  from 0.197 to 0.357 % at ss_hot, over the 0.3 % stretch row, and from 0.188 to 0.244 % at
+  ss_cold. Cause: Mcl hands over slowly below threshold and already pulls on COL at the span's
+  bottom. The divider stays at VDD/3.
 - **The whole-channel run stalled in the supply ramp** (typ at tt, design review H3). A copy
   stopped at 200 ns did not finish in 5 minutes. The steps fell to about 3e-17 s at 15.094 ns,
   and ngspice named pixel 14's photodiode (d.xch.xcol.xpix14.x6.d1#internal) as the trouble
@@ -254,3 +268,117 @@ Each was a first DRC or LVS run of the drawn core (`make layout`, 2026-12-23).
 - **pd_min read the power-up.** span bench, tt: the over-lit PD sat at -0.59 V while the
   supplies ramped, before any driver was up. The minimum is now taken from the first frame on;
   the power-up itself is the datasheet's supply-order section (F12).
+
+## Column clamp layout
+
+- **The divider extracted no resistors.** LVS found no rhigh in the layout, and DRC flagged
+  Rhi.a, Rhi.d, Rhi.f and Sal.e at one end of each snake. Cause: Magic's rhigh snake generator
+  leaves 0.13 um bare between the second end's contact head and the body, which opens the
+  resistor and lets SalBlock grow onto the contacts. Fix: the script fills the gap with poly and
+  flattens both snakes, so SalBlock stops at that poly.
+- **nSD and EXTBlock.** Magic writes neither layer for rhigh. A single marker rectangle over both
+  snakes failed Rhi.b, because the pSD that Magic writes is notched between the contact heads.
+  Fix: the script writes a small GDS of marker shapes that follow pSD (the body and the three head
+  regions) and reads it with `gds readonly true`.
+- **Short segments.** With the generator's l = 10 the segments extracted as 8.4-8.5 um, about
+  13 % less resistance than the sheet, which LVS still passed within its tolerance. The
+  generator's l counts the bend and its clearance. Fix: l = 11.6, which extracts as 10.0-10.1 um.
+
+## Read noise (dr_stretch, 70 dB)
+
+The stretch row asks 70 dB at every corner, so the read chain must stay under about 121 uV at
+hold next to the hold's 144 uV of kT/C (ff_hot_lv). Three redesigns were run on the schematic,
+model bench at ff_hot_lv (`signoff sim ... model --schematic`, 2026-12-24; 66.66 dB and a 237 uV
+read chain on the schematic as drawn). None was drawn, so the design stays at 67.00 dB extracted.
+
+- **An RC filter on the sink's gate and half the buffer's bandwidth.** rhigh 500 k and 2 pF of MIM
+  between NBIAS and Mcol's gate, and Cc from 1.94 to 3.9 pF: 67.75 dB (read chain 197 uV), settle
+  132 ns at ss_hot. Cause of the small gain: the filter's own kT/C (66 uV at hold) replaced most of
+  Mb's noise, and the first read after power-up waited for the filter's 1 us time constant.
+- **A 10 um2 follower at 10 uA, the filter at 8 pF, the buffer's input stage doubled at the same
+  bandwidth** (tail 130 uA, pair 60/0.5, loads 24/1, Cc 3.9 pF): 69.11 dB (read chain 154 uV:
+  follower 61, sink 63, buffer 114, select 54), settle 93 ns at ss_hot, pm 70.8 deg.
+- **The same with the select's NMOS doubled and the input stage three times** (tail 195 uA, Cc
+  5.8 pF): 69.56 dB (read chain 138 uV, buffer 101), settle 113 ns at ss_hot.
+
+Cause: the buffer's input stage integrates to about gamma n kT/Cc whatever its gm, and its output
+stage into the specified 5 pF leaves about 45-50 uV at hold, so the buffer alone stays near
+100 uV unless Cc grows past 10 pF with a 400 uA tail, which the settle aim (120 ns) and the
+power do not leave. kT/C of the hold takes 57 % of the noise power that 70 dB allows. Growing the
+hold and the photodiode capacitance together (share ratio kept for the span at the clamp) by
+1.5 times lowers kT/C to about 119 uV, which would let the third design reach 70 dB, at a pixel
+of about 24 x 40 um. A burst read reaches 70 dB today: the mean of eight samples 80 ns apart
+gives 70.3 dB at ff_hot_lv (model bench), because it averages the white part of the read chain.
+
+## Ramp (column ADC)
+
+- **The 10-bit ramp's first codes were 33 codes off** (codes of 171 uV) with the count starting at
+  the release (adc_ramp, tt). Cause: the Miller integrator lags its line by slope/(2 pi UGF),
+  which takes a few time constants to build after the release. Fix: the count starts 150 ns after
+  the release, and the step grew to 104 mV so that at least 65 mV is left when the count starts.
+- **The 10-bit ramp bowed by about one code** over its window. When FAST came on, Mfk's drains
+  left triode and kicked the mirror gate by several mV through their gate-drain capacitance, and
+  the gate recovered with Cf/gm, about 7 us. Fix: Mdump keeps Mfk saturated into VDD in 12-bit
+  mode; the slope error fell to 0.1 code.
+- **The start level took 440-540 ns to settle.** rhi, with 20 pF to VSS behind 17 kOhm, was kicked
+  through the pair's gate capacitance in the reset and recovered slowly. Fix: Chi across Rstep,
+  the reference current raised to 20 uA and Clo 5 pF; start settling is at most 330 ns.
+- **The step settling figure hid a tail.** Measured against the level at the release, ff_hot read
+  267 ns; holding the step longer showed 310 ns, over 300 ns, from ringing at 66 deg of phase
+  margin. Fix: Cc 1.3 to 1.0 pF and Rz 13 to 18.5 kOhm, 67-83 deg, at most 228 ns; the bench now
+  holds each level longer than a conversion does.
+
+## Comparator (column ADC)
+
+- **Delay spread of 1.87 ns at ss_hot** (development copy of adc_comparator). Cause: AZ closed
+  together with S_in and the ramp reset, x started about 30 mV off the trip point, and the AZ
+  loop (4 pF over gm, about 73 ns at ss_hot) left a residue that depended on the previous row.
+  Fix: AZ closes once COL has settled on the reference, and the bench primes with one conversion
+  first; 0.44 ns now, 0.98 ns with AZ closing with S_in.
+- **Half a nanosecond of delay scatter** at reltol 1e-4. Cause: x resolved only to about 60 uV,
+  which is 3 ns of ramp at x. Fix: reltol 1e-6 in the bench; the spread at tt went from 0.5 to
+  0.05 ns.
+- **OUT high during AZ.** Cause: stage two sat at its own balance while AZ held o1 there. Fix: M2
+  a fifth over its ratio.
+- **Noise of 37-46 uV at COL at 85 C.** Cause: o1's band was set by parasitics alone. Fix: Co1 of
+  0.12 pF, 34 uV at worst. A 0.26 pF Co1 reached 24-29 uV but moved the 10-bit dark code's delay
+  by 1.1 ns at ss_hot.
+- **C1's plate at -0.19 V.** Cause: the ramp reset while S_in was open. Fix: S_in closes first.
+- **ss_cold stopped ('timestep too small')** as S_in opened with 1 ns edges. Fix: 5 ns edges on
+  CONV and AZ, as their level shifters will give.
+- **Raw delay spread of 2-11 ns under mismatch.** Cause: the gain from C1 against C2 (sigma
+  0.049 %), not the comparator. Fix: the post prints gain_error_pct and delay_bend_ns apart.
+- **A narrower S_in (1/0.45)** halved its kick on COL but raised the ss_hot spread to 0.95 and
+  1.08 ns; it stays 2/0.45.
+
+## Reference row and ADC logic (column ADC)
+
+- **The reference row read 31 mV below the dark pixel** (adc_refrow, tt, first sheet: -25.7 mV
+  with the drawn pixel, -31.3 mV with both as schematics). Cause: five front ends on one
+  follower. A read lifts a hold through its follower's gate as COL rises from 0 V, 49 mV on a
+  pixel's 255 fF but only 10 mV on the reference's 1263 fF. Fix: four more followers on the
+  joined hold with their selects held off. The margin is -2.7 to -3.6 mV with both as
+  schematics and +1.5 to +3.9 mV with the drawn pixel, every corner at 3.0 and 3.6 V.
+- **A conversion without a capture broke the next one** (adc-check, first version: 6 failures).
+  Cause: each column's capture flag was compared with a round bit shared by all columns and
+  toggled at every start; after a conversion that captured nothing the flag already matched the
+  next round. Fix: each column stores its own flag at the start and captures while the flag
+  still equals it.
+- **Icarus 13 gives 1 for $isunknown of any concatenation**, even with every bit known. The
+  testbench tests each signal alone.
+
+## Offset frame
+
+- **The offset frame does not remove a lit pixel's offset.** offset_frame bench, tt, 20 mismatch
+  samples (make mc's command with its own folder, 2026-12-24): a dark read minus its offset read
+  is 0.042 mV sigma over 20 x 16 pixels, against 12.3 mV raw, but in-span pixels keep only
+  0.65-0.75 of the offset-frame offset, and 5.2 mV sigma at OUT remains after subtraction; the
+  sixteen-pixel INL against light goes from 3.66 % to 2.49 % (mean), not to the nominal 2.23 %.
+  Cause: in the offset and dark frames the sample switch ends in subthreshold with PD 18-62 mV
+  above hold, and that gap follows each pixel's mismatch, while lit pixels finish the sharing to
+  within 3 mV (a rerun of sample 1 with PD and hold saved). Not mended; no limit covers the
+  light-to-hold transfer, and the datasheet's offset section says so. A lower VRST or a boosted
+  SMP gate, so that the dark transfer completes too, are the likely cures.
+- **A 100 ns step ceiling stopped the offset_frame bench** with KLU ('timestep too small' on the
+  column select driver's outb_gate at 11.6 us, a copy of sample 1). The bench keeps the default
+  solver and 20 ns; 7 min at tt on one core.
