@@ -56,6 +56,17 @@ of up to sixteen rows at 200 ns a row, and the offset frame).
 ![column select layout](doc/plots/colsel_layout.png) ![level shifter layout](doc/plots/lvlsh_layout.png)
 ![column clamp layout](doc/plots/colclamp_layout.png)
 
+The column ADC (one single-slope converter a column, converting COL before the column select)
+is built as first-cut blocks on their schematics, each with its own bench and rows in
+signoff/lavra-scan.toml, but is not yet wired into the channel: ramp (xschem/ramp.sch, a Miller
+integrator shared by every column, 4096 counts over 0.71 V at tt), comparator
+(xschem/comparator.sch: input switch, two 2 pF coupling capacitors, an auto-zeroed band-limited
+preamplifier and an output on VDDD), refrow (xschem/refrow.sch, a shielded dark reference of five
+pixel front ends) and rtl/adc.sv (the shared Gray counter and a column's twelve capture
+registers, with its own Icarus testbench). The sequencer's conversion request, the converter in
+spice/channel.spice and the whole-channel conversion bench are the next step; until then the
+channel's ports below are unchanged.
+
 ## Channel ports (spice/channel.spice)
 
 | Port | Direction | Domain | Function |
@@ -160,11 +171,11 @@ typ at tt, 2026-12-23), because the sample transistor shares charge in subthresh
 
 ## Use
 
-    make typ        # the whole channel at typical through the sequencer: reads 5, 2, 5, 5, 5, then every row
+    make typ        # the whole channel at typical through the sequencer: rows 5 and 2, a burst, a window, an offset frame
     make corners    # every transistor bench at every corner
-    make mc         # 20 mismatch samples at typical: inl, settle and the untrimmed offsets
-    make layout     # draws core, colsel, lvlsh, pixel and column (build/layout/), extracts each, prints DRC and LVS
-    make model      # the read-chain model at every corner: dr_db, inl_gap_pct, the noise estimate
+    make mc         # 20 mismatch samples at typical: inl, settle, the untrimmed offsets and the offset frame
+    make layout     # draws core, colsel, lvlsh, pixel, column and colclamp (build/layout/), extracts each, DRC and LVS
+    make model      # the read-chain model at every corner: dr_db, the noise by schematic device, burst dr_avg_N
     make flow       # the sequencer through the OpenROAD flow: slack at slow and fast, route violations
     make datasheet  # doc/datasheet.md and its plots, from the last signoff run and make mc
     make test       # pytest, then signoff run on each drawn cell's configuration and on lavra-scan.toml

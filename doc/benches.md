@@ -341,6 +341,54 @@ amp_offset_mv is OUT - INP from an operating point. Because each sample also dra
 sink, the dark_v spread is that between pixels of different columns, a little more than within
 one column.
 
+## adc_transfer
+
+adc_transfer converts sixteen pixel levels at once, one on each of sixteen columns that share one
+ramp, so a single 12-bit conversion gives sixteen points of the ADC's transfer curve (rows
+adc_inl, adc_full_scale, adc_conversion_time, adc_column_power and adc_shared_power, judged at tt
+in this first cut). Each column has the reference row, a drawn pixel whose hold is forced, a 5 uA
+sink mirrored from one bias diode as in the core, 0.1 pF for its wire and idle pixels, and a
+comparator, with 50 fF on OUT for the latches. The ramp drives the sixteen C2s and 3 pF of wire.
+Every gate is an ideal PWL at VDD level (VAB for the low DRST and VRST), because the level
+shifters are not in this bench.
+
+The run starts from an operating point and runs one frame, which samples every reference row and
+one dark pixel that is never selected. Until 20 ns before the first conversion, each column's
+pixel has its hold forced, through an ideal switch, to the dark pixel's hold less its level:
+fifteen steps over 0.65 V and one 0.9 V below, beyond the window at every corner. A 10-bit
+conversion then leaves C1 and x as a conversion does, and the 12-bit conversion that the post
+reads follows it in the sequencer's order: the reference selected 5 ns before CONV, RST 10 ns
+after it, AZ from 100 to 580 ns, STEP at 585 ns, the reference off and the pixel on at 590 ns,
+RST released at 810 ns and the count from 960 ns.
+
+The counter and the latches are the logic's, tested in its own bench (adc-check). The post
+(`python3 -m lavra.adc_post adc_transfer`) takes each comparator's first OUT rise after the count
+starts, floors the time in 4 ns counts into a code, and gives full scale to a comparator that
+never flips. Each code is set against its COL difference, the reference as AZ opens less the
+pixel as the count starts. A best-fit line over the columns that flipped gives gain, offset and
+inl_codes, and inl_fine_codes repeats the fit on the unrounded flip times. It also prints the
+settling of COL and of the ramp at AZ's end, the kickback, the conversion time, and the power of
+the worst column and of the ramp with IRAMP. The run uses KLU, a 4 ns step ceiling and reltol
+1e-5, about 2 minutes a corner; flip times agree within 0.05 code with a 1 ns ceiling at reltol
+1e-6.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv |
+|---|---|---|---|---|---|
+| gain (codes/mV of COL) | 5.746 | 6.313 | 6.335 | 5.203 | 5.203 |
+| offset (codes) | 600.4 | 719.2 | 754.3 | 496.7 | 502.7 |
+| INL, integer codes | 0.528 | 0.372 | 0.386 | 0.496 | 0.490 |
+| INL, unrounded flip times | 0.050 | 0.039 | 0.017 | 0.050 | 0.042 |
+| points in the window of 16 | 15 | 14 | 14 | 15 | 15 |
+| beyond-window code | 4095 | 4095 | 4095 | 4095 | 4095 |
+| column power, worst (uW) | 31.39 | 24.06 | 17.91 | 38.05 | 21.24 |
+| ramp power with IRAMP (mW) | 0.348 | 0.315 | 0.315 | 0.381 | 0.316 |
+
+These come from `signoff sim` of the bench at each corner (2026-12-24); the conversion takes
+17.343 us at every corner. At ss the 0.65 V level (530-535 mV at COL) reads full scale: the
+window ends about 535 mV above the reference there, against 608 mV at tt and 690 mV at ff, which
+still covers the 0.48-0.50 V span. Column power does not yet count the latches, nor the shared
+power the counter. Not run yet: mismatch, other supplies and a 10-bit transfer.
+
 ## model
 
 The model bench is a command (`python3 -m lavra.model`) that simulates its blocks at the corner

@@ -382,3 +382,18 @@ gives 70.3 dB at ff_hot_lv (model bench), because it averages the white part of 
 - **A 100 ns step ceiling stopped the offset_frame bench** with KLU ('timestep too small' on the
   column select driver's outb_gate at 11.6 us, a copy of sample 1). The bench keeps the default
   solver and 20 ns; 7 min at tt on one core.
+
+## Transfer bench (column ADC)
+
+- **The first conversion from the operating point kicked the ramp 0.43 V** (adc_transfer, first
+  version, tt: RAMP 0.78 to 0.35 V as AZ closed, offset 777 codes against 600 once primed; INL
+  unaffected). Cause: C1 held COL's 0 V from the operating point, so selecting the reference
+  lifted every x about 0.6 V above its trip point; closing AZ pulled sixteen x nodes back through
+  C2, and with M1 holding x each C2 loads RAMP with its whole 2 pF, about 35 pF against the ramp's
+  20 pF. Fix in the bench: a priming 10-bit conversion. Open: the sequencer needs a dummy
+  conversion after power-up, or the ramp an output stage for the AZ load.
+- **COL seemed to drift by about a code before each flip.** Cause: the preamplifier pulls COL by
+  about 0.2 mV through C1 as it nears its trip point, the same in every column. Fix: the post
+  judges settling over the count's first microsecond and prints the rest as kickback.
+- **6.5 minutes at ss_cold** with the default solver, two thirds of it in matrix factorisation.
+  Fix: KLU in this bench, 2.1 minutes with the same codes.
