@@ -87,7 +87,9 @@ channel's ports below are unchanged.
 
 From `make test` (pytest, then `signoff run` on each drawn cell's configuration and on
 signoff/lavra-scan.toml), run by `.ci/run` on a clean clone of 5defc3b with an empty HOME and
-../shared beside it, 2026-12-24: @CITIME@ on 8 cores (the aim is 30 minutes). pytest passed
+../shared beside it, 2026-12-24: 30 min 55 s on 8 cores (the aim is 30 minutes; the own rows'
+benches, adc_transfer last among them, ran after the mismatch samples, and 7f16ffe puts the
+longest first: @CI3@). pytest passed
 136 of 136. The drawn cells' configurations (core, colsel, lvlsh, pixel, column, colclamp) each
 end SIGNOFF PASS with zero DRC errors and an LVS match. The channel ends SIGNOFF OPEN: the one
 item that fails, read_spread, stands in signoff/pending, because signoff cannot judge a pixel's
@@ -144,8 +146,8 @@ written by `make datasheet` in the same clone from this run and a `make mc` run 
 | adc_refrow_margin (own): reference less dark pixel, 3.0 and 3.6 V | -4 to 14 mV | 1.46-3.88 mV | ss_cold 3.0 V | schematic refrow, extracted pixel | met |
 | adc_refrow_ktc (own): reference kT/C over a pixel's | <= 0.5 | 0.451 | ff_hot 3.6 V | schematic | met |
 | adc_logic (own): ADC logic testbench failures | 0 | 0 | - | RTL | met |
-| adc_inl (own): sixteen 12-bit codes on one ramp | <= 4.8 codes | @ADCINL@ | tt | schematic | met |
-| adc_full_scale, adc_conversion_time, adc_column_power, adc_shared_power (own) | 4095; 17.4 us; 50 uW; 0.6 mW | @ADCREST@ | tt | schematic | met |
+| adc_inl (own): sixteen 12-bit codes on one ramp | <= 4.8 codes | 0.528 codes | tt | schematic | met |
+| adc_full_scale, adc_conversion_time, adc_column_power, adc_shared_power (own) | 4095; 17.4 us; 50 uW; 0.6 mW | 4095; 17.343 us; 31.4 uW; 0.348 mW | tt | schematic | met |
 
 The read modes run through the whole channel in typ at every corner: a burst of three samples
 80 ns apart, a window of all sixteen rows at 200.4 ns a row (every window read, the dark row
@@ -166,7 +168,10 @@ area in the pixel's sheet and layout (ktc 202.8 uV at ff_hot); and the hold net 
 pixel's layout (LVS of signoff/pixel.toml).
 
 Wall time of each bench at its slowest corner in that run, from its run folder's file times,
-eight runs sharing the cores: @BENCHTIMES@.
+eight runs sharing the cores: typ 685 s (tt), spread 236 s (tt), settle
+176 s (ss_cold), lag 135 s (ff_hot), adc_transfer 121 s (tt), inl 106 s (tt), stress 99 s (ff_hot at
+3.6 V), flow 91 s, adc_refrow 38 s, model 29 s, lvlsh 19 s, span 16 s, droop 9 s, adc_comparator
+6 s, pm 3 s, power, adc_ramp and adc 2 s, leak and rtl 1 s or less.
 
 The crossings that the specification's ranges allow beyond the five corners (ss at -20 C and
 3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI on

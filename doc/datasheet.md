@@ -14,14 +14,15 @@ charge is shared onto it through the sample transistor, and the photodiode is re
 integration. A read selects one row, whose source follower drives the column, and the buffer
 copies the column to OUT. The host can read a pixel as often as it likes until the next frame
 samples it again. For example, `make typ` takes a priming frame and a sampling frame, then reads
-row 5, row 2 and row 5 three more times.
+row 5 and row 2, a burst of three samples of row 5, a window of all sixteen rows, an offset frame
+and a window of seven rows after it.
 
 The design has no trim, so every offset given here is untrimmed.
 
 ## Block diagram
 
 ```
- host --clk rst_n frame rd addr[3:0]--> [sequencer] --ready valid--> host
+ host --clk rst_n frame offset rd addr mode count--> [sequencer] --ready valid--> host
                                              |  flush drst crst smp rsel[15:0] csel (0/VDDD)
                                              v
                       +-------------- [lvlsh x21] (0/VDD; DRST and VRST low at VAB)
@@ -30,7 +31,8 @@ The design has no trim, so every offset given here is untrimmed.
                       | RSEL[15:0] VRST      |
                       v                      v
  PD0..15 --> [column, 16 pixels] --COL--> [colsel] --BUS--> [core: amp] --OUT--> 5 pF
-                      |                    15 idle colsel on BUS
+                      |      |             15 idle colsel on BUS
+                      |      +---- [colclamp] (while CSEL or CRST is high)
                       +---- [core: colsrc 5 uA] <--- IBIAS 10 uA
 ```
 
@@ -39,9 +41,9 @@ source follower and a row select on the follower's drain, all sg13_hv NMOS, and 
 cap_cmim hold capacitor, and its photodiode is the kit's dantenna, drawn in the cell. The
 readout core (cell core) holds the buffer, the column sink and their bias diode. The core, the
 column of sixteen pixels (drawn as one cell and extracted whole), the column select and the
-level shifter are drawn in Magic (layout/), and the runs below simulate their extractions
-(capacitance only). The column clamp, which keeps an over-lit read off the buffer's floor, is
-simulated from its schematic.
+level shifter are drawn in Magic (layout/), and so is the column clamp, which keeps an over-lit
+read off the buffer's floor and holds the column up through the hold reset. The runs below
+simulate their extractions (capacitance only).
 
 ![Readout core layout](plots/core_layout.png)
 
@@ -75,9 +77,46 @@ The sequencer (rtl/sequencer.sv) drives the L_* inputs. Its host side runs on VD
 | clk | in | 50 MHz clock |
 | rst_n | in | Reset, low active. On release the sequencer flushes DRST and CRST for 400 ns (VRST at VAB for the first 160 ns) before it takes any request |
 | frame | in | Asks for a frame: CRST 200 ns, SMP 200 ns, DRST 400 ns, 40 ns gaps |
-| rd, addr[3:0] | in | Asks for a read of row addr: RSEL, CSEL 100 ns later for 200 ns |
+| offset | in | With frame: an offset frame, DRST (400 ns) and 40 ns later the frame itself |
+| rd, addr[3:0] | in | Asks for a read starting at row addr: RSEL, CSEL 100 ns later |
+| mode[1:0], count[3:0] | in | With rd: 0 single (3 as well), 1 burst of count + 1 samples (at most 8), 2 window of count + 1 rows |
 | ready | out | High while the one-request slot is free |
-| valid | out | High while OUT holds the settled read (from CSEL + 160 ns) |
+| valid | out | High for 40 ns while OUT holds a settled sample (from CSEL + 160 ns), once per sample |
+
+## Read modes
+
+The pixels' reads are non-destructive, so the host can choose how a request reads them. Mode and
+count are taken with rd and addr, and every read gives one valid pulse, 40 ns wide, per sample,
+while OUT is settled. A frame asked during any read waits for the read's end, and a read asked
+during any frame waits for the frame's end.
+
+A burst holds one row and the column select on and strobes valid N times, 80 ns apart, so the
+host can average N samples of the settled OUT (Read noise by device gives what that gains). A
+window reads rows addr to addr + C - 1 in turn, wrapping from 15 to 0, under one column select,
+200 ns a row, with no row selected for the first 20 ns of each row. An offset frame resets the
+photodiodes and samples them 40 ns later in a normal frame, so every hold carries a dark signal
+frame's reset levels and sample injection, and a window read then gives each pixel's dark
+offset. The host should average four or more offset frames, each of which brings its own reset
+noise. The frame ends on its usual DRST, so the next integration starts from a reset photodiode.
+
+| Mode | mode, count | Valid pulses | Sample spacing | Read cycle |
+|---|---|---|---|---|
+| single | 0 (or 3), not used | 1, at CSEL + 160 ns | - | 320 ns busy, 340 ns back to back |
+| burst | 1, N - 1 (N = 1-8) | N | 80 ns | (4N + 12) x 20 ns, 880 ns at N = 8 |
+| window | 2, C - 1 (C = 1-16) | C, one a row | 200 ns | (10C + 6) x 20 ns, 3.32 us for 16 rows |
+| offset frame | offset high with frame | - | - | 1320 ns |
+
+The typ bench of run A reads a burst of three, a window of all sixteen rows (the dark row right
+after the over-lit one) and, after an offset frame, a window of seven rows through the whole
+channel at every corner. The window's reads at their valid pulse:
+
+| Corner | Window row cycle (ns) | Window read settled to 2 mV (ns) | Worst window read at valid (mV) | Window against single read (mV) | Burst spacing (ns) | Burst spread (mV) |
+|---|---|---|---|---|---|---|
+| tt | 200.4 | 63.68 | 0.0624 | 0.0516 | 80 | 0.0135 |
+| ss_cold | 200.4 | 57.17 | 0.0998 | 0.0391 | 80 | 0.0111 |
+| ss_hot | 200.4 | 66.3 | 0.2378 | 0.1177 | 80 | 0.0252 |
+| ff_hot | 200.4 | 70.66 | 0.0955 | 0.0488 | 80 | 0.0193 |
+| ff_hot_lv | 200.4 | 62.06 | 0.0627 | 0.0614 | 80 | 0.0195 |
 
 ## Operating conditions
 
@@ -115,8 +154,8 @@ with its reason and is unmet.
 
 | Row | What | Limit | Worst | At | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| inl | Best-fit INL, hold node to output, over the 0.6 V hold span below the dark level | <= 1 % of span | 0.1903 % of span | ss_hot | extracted | met | A |
-| settle | Read settling from the column-select edge to within 2 mV of final, into 5 pF | <= 150 ns | 68.73 ns | ff_hot | extracted | met | A |
+| inl | Best-fit INL, hold node to output, over the 0.6 V hold span below the dark level | <= 1 % of span | 0.1966 % of span | ss_hot | extracted | met | A |
+| settle | Read settling from the column-select edge to within 2 mV of final, into 5 pF | <= 150 ns | 68.44 ns | ff_hot | extracted | met | A |
 | read_spread | Spread (max - min) of ten consecutive reads of one pixel | <= 1 mV | - | - | extracted | unmet, not run in this report (pending: tool: the specification's row names the pixel as its cell, and signoff finds no pixel in a bench whose column is the drawn column extracted whole (read_spread, not measured). The project's row read_spread_column judges the same figure, spread.spread_mv, at every corner on that column (0.072 mV at tt, spread bench, 2026-12-23)) | A |
 | droop | Hold-node droop over 100 us at 85 C, pixel bench | <= 2 mV | 0.068 mV | ff_hot | extracted | met | A |
 | pm | Output amplifier phase margin into 5 pF, unity gain | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met | A |
@@ -126,26 +165,49 @@ with its reason and is unmet.
 | function_typ | Whole channel through the sequencer at typical (make typ): reads that do not return the row asked for | <= 0 reads | 0 reads | tt | extracted | met | A |
 | function | Whole channel through the sequencer at every corner: reads that do not return the row asked for | <= 0 reads | 0 reads | all 5 | extracted | met | A |
 | logic_bench | Sequencer testbench in Icarus, reset test included: failed checks | <= 0 checks | 0 checks | tt | RTL | met | A |
-| logic_setup_slack | Sequencer through the kit's OpenROAD flow: worst setup slack over the slow and fast corners, 5 % derate | >= 0 ns | 7.246 ns | tt | OpenROAD flow | met | A |
-| logic_hold_slack | Sequencer through the kit's OpenROAD flow: worst hold slack over the slow and fast corners, 5 % derate | >= 0 ns | 0.124 ns | tt | OpenROAD flow | met | A |
+| logic_setup_slack | Sequencer through the kit's OpenROAD flow: worst setup slack over the slow and fast corners, 5 % derate | >= 0 ns | 6.172 ns | tt | OpenROAD flow | met | A |
+| logic_hold_slack | Sequencer through the kit's OpenROAD flow: worst hold slack over the slow and fast corners, 5 % derate | >= 0 ns | 0.125 ns | tt | OpenROAD flow | met | A |
 | logic_route | Sequencer through the kit's OpenROAD flow: violations left after detailed routing | <= 0 violations | 0 violations | tt | OpenROAD flow | met | A |
-| inl_mc | Best-fit INL over mismatch samples | <= 1 % of span | 0.157 % of span | tt sample 7 | extracted | met | A |
-| settle_mc | Read settling over mismatch samples | <= 150 ns | 64.66 ns | tt sample 15 | extracted | met | A |
-| inl_stretch (stretch) | Best-fit INL, stretch | <= 0.3 % of span | 0.1903 % of span | ss_hot | extracted | stretch: met | A |
+| inl_mc | Best-fit INL over mismatch samples | <= 1 % of span | 0.1579 % of span | tt sample 7 | extracted | met | A |
+| settle_mc | Read settling over mismatch samples | <= 150 ns | 64.55 ns | tt sample 15 | extracted | met | A |
+| inl_stretch (stretch) | Best-fit INL, stretch | <= 0.3 % of span | 0.1966 % of span | ss_hot | extracted | stretch: met | A |
 | dr_stretch (stretch) | Read-chain dynamic range, stretch | >= 70 dB | 67 dB | ff_hot_lv | model | stretch: missed | A |
-| typ_span (own) | Whole channel: hold span from the dark to the over-lit pixel after a real frame | >= 0.6 V | 1.191 V | tt | extracted | met | A |
+| typ_span (own) | Whole channel: hold span from the dark to the over-lit pixel after a real frame | >= 0.6 V | 1.188 V | tt | extracted | met | A |
 | typ_holds (own) | Whole channel: in-span holds out of order with their photocurrents or closer than 40 mV (design review R1) | <= 0 pixels | 0 pixels | tt | extracted | met | A |
 | span (own) | Hold span where the photodiode first reaches its clamp, over a light sweep through a flushed frame (review of the signed-off channel, F13; the plan's margin: 0.7 V) | >= 0.7 V | 0.7132 V | ss_cold | extracted | met | A |
 | overlight (own) | Lowest PD and hold of a pixel lit at 20 uA from the first frame on (F14: never below -0.1 V) | >= -0.1 V | 0.0489 V | ss_hot | extracted | met | A |
-| read_spread_column (own) | Spread of ten consecutive reads of one pixel, on the drawn column extracted whole | <= 1 mV | 0.0819 mV | ff_hot | extracted | met | A |
-| overlight_read (own) | Settling of the dark read that follows the read of a pixel lit at 20 uA (F14) | <= 150 ns | 72.91 ns | ff_hot | extracted | met | A |
-| stress_rail (own) | Farthest excursion of any node past either rail over a frame and reads, whole channel (F16) | <= 0.2 V | 0.1339 V | ff_hot vdd=3.6 | extracted | met | A |
-| stress_device (own) | Largest voltage between two terminals of any device over a frame and reads, less VDD (F16) | <= 0.1 V | 0.1339 V | ff_hot vdd=3.6 | extracted | unmet (pending: unmet: 0.134 V over VDD at ff_hot and 0.103 V at ss_cold with vdd 3.6 V (stress bench, 2026-12-23, limit 0.1 V): Msel of a pixel with its source (sfd, on COL) at -0.13 V while CRST's flush pulls all sixteen holds from 2.5 V to VAB through the followers' gates onto COL, which only the 5 uA sink holds at 0 V. Attempts: the driver mended (4.03 V across a device, 0.43 V over VDD, down to 0.313 V over VDD with SMP kicked by DRST), COL moved away from VRST (51 fF of coupling gone; COL had gone to -0.27 V), DRST moved to Metal5 over a VDD strap (SMP's kick gone). stress_rail is met at both corners (0.134 V)) | A |
+| read_spread_column (own) | Spread of ten consecutive reads of one pixel, on the drawn column extracted whole | <= 1 mV | 0.0804 mV | ff_hot | extracted | met | A |
+| overlight_read (own) | Settling of the dark read that follows the read of a pixel lit at 20 uA (F14) | <= 150 ns | 72.25 ns | ff_hot | extracted | met | A |
+| stress_rail (own) | Farthest excursion of any node past either rail over a frame and reads, whole channel (F16) | <= 0.2 V | 0.0853 V | ss_cold vdd=3.6 | extracted | met | A |
+| stress_device (own) | Largest voltage between two terminals of any device over a frame and reads, less VDD (F16) | <= 0.1 V | 0.0906 V | ss_cold vdd=3.6 | extracted | met | A |
 | lag (own) | Image lag: hold one frame after a bright frame (4 x i_bot, and over-lit) against a pixel that stayed dark (review of the first cut, F10) | <= 1 mV | 0.004 mV | ff_hot | extracted | met | A |
 | drift (own) | Dark level's drift over 30 frames after the priming frame, max - min of the dark pixel's hold (review of the first cut, F10) | <= 1 mV | 0.048 mV | ss_hot | extracted | met | A |
 | leak (own) | Hold-node leakage through the pixel's own devices, one operating point (design review R4: at most 2 pA at ff_hot) | <= 2000 fA | 23.91 fA | ff_hot | extracted | met | A |
 | ktc (own) | Sampled kT/C noise at hold, the two resets and the sample switch weighted by their charge sharing (the plan's budget: kT/C of 225 fF at 85 C) | <= 148 uV | 145.6 uV | ff_hot | model | met | A |
 | lvlsh (own) | Level-shifting driver: worst edge delay, input at the corner's VDDD (design review R6) | <= 10 ns | 5.222 ns | ss_hot | extracted | met | A |
+| adc_ramp_slope_error (own) | Ramp: worst deviation from its best-fit line over the 12-bit window, in % of the 0.70 V window | <= 0.1 % | 0.001 % | ff_hot | schematic | met | A |
+| adc_ramp_slope_error_fast (own) | Ramp: worst deviation from its best-fit line over the 10-bit window, in % of the 0.70 V window | <= 0.1 % | 0.0051 % | ff_hot_lv | schematic | met | A |
+| adc_ramp_window (own) | Ramp: rise over the 4096 counts of a 12-bit conversion, at least 0.64 V where Cr is largest | >= 0.64 V | 0.6466 V | ss_hot | schematic | met | A |
+| adc_ramp_step_left (own) | Ramp: step still below the AZ level when a 10-bit count starts, for 4 sigma of pixel offset (design review J3) | >= 65 mV | 69.13 mV | ff_hot_lv | schematic | met | A |
+| adc_ramp_lead (own) | Ramp: deviation from its line over the first 16 counts of a 12-bit conversion, at most 0.1 code | <= 17.1 uV | 6.74 uV | ff_hot | schematic | met | A |
+| adc_ramp_lead_fast (own) | Ramp: deviation from its line over the first 16 counts of a 10-bit conversion, at most 0.1 of its code | <= 68.4 uV | 35.47 uV | ff_hot_lv | schematic | met | A |
+| adc_ramp_power (own) | Ramp: supply power with IRAMP during a 12-bit conversion (the shared budget, ramp and counter, is 0.6 mW) | <= 0.6 mW | 0.3811 mW | ff_hot | schematic | met | A |
+| adc_ramp_start_settle (own) | Ramp: start level within 0.1 code (17 uV) of its final value, from RST rising, before AZ ends at 500 ns | <= 500 ns | 329.3 ns | ff_hot | schematic | met | A |
+| adc_ramp_step_settle (own) | Ramp: step level within 0.1 code of its final value, from STEP rising, before the release 300 ns later | <= 300 ns | 227.5 ns | ff_hot_lv | schematic | met | A |
+| adc_cmp_delay_spread (own) | Column ADC comparator: spread of the delay from the ideal crossing to OUT over four pixel levels across the window, 12-bit ramp slope (a delay that moves with the level is INL) | <= 1 ns | 0.442 ns | ss_hot | schematic | met | A |
+| adc_cmp_delay_spread_fast (own) | Column ADC comparator: the same spread at the 10-bit ramp slope | <= 1 ns | 0.534 ns | ss_hot | schematic | met | A |
+| adc_cmp_power (own) | Column ADC comparator: VDD and VDDD power over its worst conversion, inside the column's 50 uW with the latches | <= 50 uW | 38.32 uW | ff_hot | schematic | met | A |
+| adc_cmp_out_high (own) | Column ADC comparator: OUT after the flip, at the logic's VDDD (1.08 V at its lowest) | >= 1 V | 1.08 V | ss_cold | schematic | met | A |
+| adc_cmp_out_low (own) | Column ADC comparator: OUT from the ramp's step to the flip | >= -0.1 V, <= 0.1 V | 0 V | all 5 | schematic | met | A |
+| adc_cmp_gain_sigma (own) | Column ADC comparator: gain error from C1 against C2 under mismatch, from the delay's trend over the window (the plan's column gain: sigma at most 0.1 %) | <= 0.1 % | 0.04857 % | tt, sigma of 20 samples | schematic | met | A |
+| adc_refrow_margin (own) | Reference row: its COL less a dark pixel's after a flushed frame, at most 4 mV below (the 65 mV step covers 4 sigma of pixel offset) and at most 14 mV above (the 0.64 V window at cap wcs); design review J2, J3 | >= -4 mV, <= 14 mV | 3.88 mV | ff_hot_lv vdd=3.6 | extracted | met | A |
+| adc_refrow_ktc (own) | Reference row: its frozen kT/C over a dark pixel's, from the two holds' capacitances (design review J2: at most half) | <= 0.5 ratio | 0.4512 ratio | ff_hot vdd=3.6 | extracted | met | A |
+| adc_logic (own) | Column ADC logic testbench in Icarus (Gray capture at known counts, both modes, full scale, reset test included): failed checks | <= 0 checks | 0 checks | tt | schematic | met | A |
+| adc_inl (own) | Column ADC: best-fit INL of sixteen 12-bit codes against their COL difference, one conversion on one ramp (the ramp's 0.1 % of the window, the comparator's 1 ns and half a code of quantization) | <= 4.8 codes | 0.528 codes | tt | extracted | met | A |
+| adc_full_scale (own) | Column ADC: a pixel 0.9 V of hold below dark, beyond the window, reads full scale (design review J3) | >= 4095 code | 4095 code | tt | extracted | met | A |
+| adc_conversion_time (own) | Column ADC: a 12-bit conversion from CONV to the count's end (4096 counts at 250 MHz and at most 1 us for the reference, AZ and the pixel) | <= 17.4 us | 17.34 us | tt | extracted | met | A |
+| adc_column_power (own) | Column ADC: a column's comparator power over a 12-bit conversion, worst of sixteen (the column's budget with its latches: 50 uW) | <= 50 uW | 31.39 uW | tt | extracted | met | A |
+| adc_shared_power (own) | Column ADC: the ramp's power with IRAMP over a 12-bit conversion, sixteen columns on it (the shared budget with the counter: 0.6 mW) | <= 0.6 mW | 0.348 mW | tt | extracted | met | A |
 | pm_core | Output amplifier phase margin into 5 pF, unity gain, extracted core alone | >= 60 deg | 68.17 deg | ff_hot_lv | extracted | met | B |
 
 ## Untrimmed offsets and mismatch
@@ -156,8 +218,22 @@ Run C draws 20 mismatch samples at tt. Each sample of the offset bench (benches/
 |---|---|---|---|---|---|---|
 | amp_offset_mv | Buffer input offset, OUT - INP at mid-span | -1.514 mV | 3.281 mV | -7.584 mV | 9.334 mV | 20 |
 | dark_v | One pixel's dark level on COL at the sample instant | 1.229 V | 13.7 mV | 1.207 V | 1.249 V | 20 |
-| inl_mc | Best-fit INL over the 0.6 V span | 0.1525 % of span | 0.002126 % of span | 0.1478 % of span | 0.157 % of span | 20 |
-| settle_mc | Read settling to 2 mV into 5 pF | 63.66 ns | 0.8778 ns | 62 ns | 64.66 ns | 20 |
+| inl_mc | Best-fit INL over the 0.6 V span | 0.1534 % of span | 0.002093 % of span | 0.1488 % of span | 0.1579 % of span | 20 |
+| settle_mc | Read settling to 2 mV into 5 pF | 63.51 ns | 0.8976 ns | 61.9 ns | 64.55 ns | 20 |
+
+### Offset frame
+
+An offset frame is a frame with no integration: DRST with its flush, then CRST, SMP and DRST as in any frame. A window read after it gives each pixel path's dark level, which the host subtracts. The offset_frame bench (benches/offset_frame.spice) drives the whole channel from PWL sources through an offset frame, a dark frame and a lit frame, pixel k lit at k/15 of i_bot, and reads all sixteen rows after each frame; run C runs it over its mismatch samples at tt. No transient noise is simulated, so one offset frame stands for the host's average of four, whose reset noise adds in quadrature: about 104 uV at OUT for one frame at tt, 52 uV for the mean of four.
+
+| Figure | What | Mean | Sigma | Min | Max | Samples |
+|---|---|---|---|---|---|---|
+| offset_spread_mv | Offset reads, sigma over the 16 pixels | 12.31 mV | 1.751 mV | 8.658 mV | 16.13 mV | 20 |
+| dmo_spread_mv | Dark read minus offset read, sigma over the 16 pixels | 0.03996 mV | 0.007461 mV | 0.0285 mV | 0.0512 mV | 20 |
+| inl_raw_pct | Best-fit INL of 16 lit pixels against light | 3.657 % | 0.9937 % | 2.124 % | 5.946 % | 20 |
+| inl_sub_pct | The same after subtracting each offset read | 2.491 % | 0.2644 % | 2.022 % | 2.957 % | 20 |
+| dmo_mv | Dark read minus offset read, every pixel of every sample | -0.1429 mV | 0.04245 mV | -0.2716 mV | -0.0192 mV | 320 |
+
+The subtraction is exact only near dark. In a dark frame the sample switch ends in subthreshold with the photodiode 20-60 mV above hold, by an amount that follows each pixel's mismatch, while in-span pixels finish the charge sharing. They keep only 65-75 % of their dark offset, and about 5.2 mV sigma at OUT remains after subtraction (a regression of the lit reads on the offset reads over the 20 samples of a make mc run of 2026-12-24), which is why the INL against light improves only partly. The light-to-hold curve alone gives 2.23 % at nominal tt, from the near-dark compression. No row of the specification covers the light-to-hold transfer.
 
 ## Noise and dynamic range
 
@@ -172,6 +248,52 @@ Noise figures are estimates. ngspice has no periodic noise analysis and its devi
 | ff_hot_lv | 1.13 | 0.8155 | 72.59 | 67.67 | 106.5 | 225.1 | 268.1 | 67 | 0.5233 |
 
 At tt the model gives an INL of 0.152 % of span and its own transistor sweep of the same path 0.1583 %, a gap of 0.0063 % (row model_inl_gap).
+
+## Read noise by device
+
+The table gives the read chain's noise at ff_hot_lv, the corner where row dr is worst, from the model bench's .noise of the read path over 1 Hz to 10 GHz. Each line is one schematic device with its fingers and instances summed, referred to the hold node by the chain gain, with thermal and flicker noise apart. Devices under 0.5 uV are left out of the lines but not out of the sums.
+
+| Group | Cell | Device | Thermal (uV) | Flicker (uV) | Total (uV) |
+|---|---|---|---|---|---|
+| follower | pixel | Msf | 87.69 | 67.11 | 110.42 |
+| sink | colsrc | Mcol | 100.96 | 26.67 | 104.42 |
+| buffer | amp | Min_p | 63.56 | 27.49 | 69.26 |
+| sink | core | Mb | 65.97 | 18.89 | 68.62 |
+| buffer | amp | Min_n | 61.15 | 27.53 | 67.06 |
+| buffer | amp | Mld_b | 55.47 | 28.48 | 62.35 |
+| buffer | amp | Mld_a | 53.73 | 28.03 | 60.60 |
+| select | colsel | Msw_n | 48.03 | 0.00 | 48.03 |
+| buffer | amp | Rz | 37.15 | 0.00 | 37.15 |
+| buffer | amp | Mcs | 35.62 | 4.12 | 35.86 |
+| buffer | amp | Mld2 | 26.70 | 0.62 | 26.70 |
+| buffer | amp | Mnp | 13.76 | 1.08 | 13.80 |
+| buffer | amp | Mpb | 11.21 | 0.79 | 11.24 |
+| buffer | amp | Mtail | 5.13 | 0.26 | 5.14 |
+| rest | pixel | Msel | 0.67 | 0.91 | 1.13 |
+
+The groups are those of the read chain's noise budget. The column sink's group holds its bias diode in the core, whose noise the sink mirrors onto the column. The kT/C line is the sampled noise of the two resets and the sample switch, weighted by charge sharing, with the limit of row ktc as its budget. The total at hold is the rms sum of the read chain and kT/C.
+
+| Group | Devices | At hold | Budget | Of budget |
+|---|---|---|---|---|
+| Source follower | pixel Msf | 110.4 uV | 60 uV | 184 % |
+| Column sink and its bias diode | colsrc Mcol, core Mb | 125.0 uV | 50 uV | 250 % |
+| Buffer | amp Min_p, Min_n, Mld_b, Mld_a, Rz, Mcs, Mld2, Mnp, Mpb, Mtail | 143.4 uV | 70 uV | 205 % |
+| Column select | colsel Msw_n | 48.04 uV | 30 uV | 160 % |
+| Rest | pixel Msel | 1.16 uV | - | - |
+| Read chain | every group above | 225.1 uV | 110 uV | 205 % |
+| kT/C | photodiode reset, hold reset, sample switch | 145.5 uV | 148 uV | 98 % |
+| Total at hold | read chain and kT/C | 268.1 uV | 184.4 uV | 145 % |
+
+At ff_hot_lv the total at hold gives a dynamic range of 67 dB, against 66 dB for row dr. The budget's total of 184.4 uV would give 70.25 dB, against 70 dB for the stretch row.
+
+In a burst read the sequencer holds RSEL and CSEL while the host takes N samples of the settled OUT, T = 80 ns apart, and averages them. Averaging lowers the read chain's thermal noise, but kT/C is frozen on hold when SMP opens and flicker below 1/(N T) (1.56 MHz for 8 samples) is the same in every sample, so the burst cannot remove either of them. The table gives the read chain's noise at hold for the mean of N samples, and the dynamic range with kT/C added, at ff_hot_lv.
+
+| Samples | Thermal at hold | Flicker at hold | Read chain at hold | DR |
+|---|---|---|---|---|
+| 1 | 204.6 uV | 93.17 uV | 224.8 uV | 67.01 dB |
+| 2 | 144.7 uV | 89.65 uV | 170.3 uV | 68.56 dB |
+| 4 | 102.4 uV | 87.01 uV | 134.4 uV | 69.63 dB |
+| 8 | 72.41 uV | 84.76 uV | 111.5 uV | 70.3 dB |
 
 ## Image lag and dark-level drift
 
@@ -191,11 +313,11 @@ Lag and drift at every corner, run A.
 
 ![settle](plots/settle.png)
 
-*Settling of the slowest read at the corner of the worst settle row, OUT and CSEL from the CSEL edge. Run A at ff_hot, where row settle is 68.73 ns.*
+*Settling of the slowest read at the corner of the worst settle row, OUT and CSEL from the CSEL edge. Run A at ff_hot, where row settle is 68.44 ns.*
 
 ![inl](plots/inl.png)
 
-*INL residual, OUT minus its best-fit line against hold, at the corner of the worst inl row. Run A at ss_hot, where row inl is 0.1903 % of span.*
+*INL residual, OUT minus its best-fit line against hold, at the corner of the worst inl row. Run A at ss_hot, where row inl is 0.1966 % of span.*
 
 ![pm](plots/pm.png)
 
@@ -224,7 +346,8 @@ extra rails or cascoded outputs in every driver for the top 0.3 V of the supply 
 | Cell | Device | Instances | Highest | Corners |
 |---|---|---|---|---|
 | colclamp | men | 1 | 3.64 V | ff_hot, ss_cold |
-| colsel | msw_p | 1 | 3.73 V | ff_hot, ss_cold |
+| colclamp | mfr | 1 | 3.63 V | ff_hot, ss_cold |
+| colsel | msw_p | 1 | 3.66 V | ff_hot, ss_cold |
 | column | mrst_h | 16 | 3.63 V | ff_hot, ss_cold |
 | column | msel | 16 | 3.64 V | ff_hot, ss_cold |
 | lvlsh | mdrv_n | 21 | 3.62 V | ff_hot, ss_cold |
@@ -277,6 +400,6 @@ Every figure above names one of these runs. The commit is the tree's at generati
 
 | Run | Command | Configuration | Folder | Verdict | Not applicable | Date | Commit |
 |---|---|---|---|---|---|---|---|
-| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF OPEN | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-23 22:21 UTC | 93981f7 modified |
-| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-23 21:47 UTC | 93981f7 modified |
-| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-23 22:39 UTC | 93981f7 modified |
+| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF OPEN | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-24 03:25 UTC | 5defc3b modified |
+| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-24 02:54 UTC | 5defc3b modified |
+| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-24 04:02 UTC | 5defc3b modified |
