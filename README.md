@@ -89,7 +89,8 @@ From `make test` (pytest, then `signoff run` on each drawn cell's configuration 
 signoff/lavra-scan.toml), run by `.ci/run` on a clean clone of 5defc3b with an empty HOME and
 ../shared beside it, 2026-12-24: 30 min 55 s on 8 cores (the aim is 30 minutes; the own rows'
 benches, adc_transfer last among them, ran after the mismatch samples, and 7f16ffe puts the
-longest first: @CI3@). pytest passed
+longest first; its own clean-clone run shared the machine with the tail of `make mc` for its
+first 7 minutes, so its time is no clean measure). pytest passed
 136 of 136. The drawn cells' configurations (core, colsel, lvlsh, pixel, column, colclamp) each
 end SIGNOFF PASS with zero DRC errors and an LVS match. The channel ends SIGNOFF OPEN: the one
 item that fails, read_spread, stands in signoff/pending, because signoff cannot judge a pixel's
