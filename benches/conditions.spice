@@ -5,7 +5,8 @@
 .param i_bot=75n
 .param i_over={10*i_bot}
 
-* VAB 1.2 V, not the plan's 0.85 V, so an over-lit read stays inside the buffer's range
+* VAB 1.2 V, not the plan's 0.85 V: the anti-blooming clamp stops an over-lit photodiode higher,
+* so its read lands nearer the buffer's range
 .param vab=1.2
 
 * idle column selects, core bias

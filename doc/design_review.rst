@@ -266,9 +266,10 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
    * - G2
      - An offset frame of CRST alone does not remove a signal frame's dark offset.
      - medium
-     - The sequencer's offset frame is a zero-integration frame: DRST with its flush, 40 ns, then
-       CRST, SMP and DRST as in any frame. typ runs one at every corner: its holds lie within
-       1 mV of the dark row's hold. The offset_frame bench under make mc (20 samples at tt):
+     - The sequencer's offset frame is DRST with its flush, 40 ns, then CRST, SMP and DRST as in
+       any frame. It integrates for the 480 ns from DRST's end to SMP's end, so it gives the dark
+       offset only when taken in the dark. typ runs one in the dark at every corner: its holds
+       lie within 1 mV of the dark row's hold. The offset_frame bench under make mc (20 samples at tt):
        a dark read minus its offset read is 0.042 mV sigma over 20 x 16 pixels (12.3 mV raw);
        the sixteen-pixel INL against light is 3.66 % before and 2.49 % after subtraction (mean),
        because in-span pixels keep only 65-75 % of their dark offset (doc/failures.md, Offset
@@ -328,3 +329,9 @@ Severity: **high** breaks a binding row or the function, **medium** hides a miss
      - low
      - Every pending row now carries the figure of the run named in it.
      - signoff/pending.
+   * - D1
+     - Documents said the clamp keeps over-lit reads off the buffer's floor, an offset frame
+       integrates nothing, and a read asked with a frame follows it.
+     - low
+     - Each statement corrected where it stands.
+     - None: text only.

@@ -259,8 +259,8 @@ def typ(run):
             print(f"post: rows {lo} -> {hi}: hold step {step * 1e3:.1f} mV (< 40 mV)", file=sys.stderr)
     dark_row = in_span[0]
     span = hold[dark_row] - hold[host.OVERLIT_ROW]
-    # the offset frame integrates nothing, so every hold returns to within 20 mV of the dark
-    # row's level, half the light steps' spacing
+    # the light is off from the offset frame on, so every hold returns to within 20 mV of the
+    # dark row's level, half the light steps' spacing
     for r in range(16):
         if abs(dark[r] - hold[dark_row]) > LEVEL_STEP_V / 2:
             hold_errors += 1

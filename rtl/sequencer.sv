@@ -120,7 +120,7 @@ module sequencer #(
   logic ready, take_frame, take_rd, take, start_now, last;
   assign ready      = out_q[20];
   assign take_frame = ready & frame;
-  assign take_rd    = ready & rd & ~frame;  // frame goes first
+  assign take_rd    = ready & rd & ~frame;  // a read asked with a frame is not taken
   assign take       = take_frame | take_rd;
   assign start_now  = (state_q == StIdle) & ~slot_q;
   assign last       = (cnt_q == '0);
@@ -198,7 +198,7 @@ module sequencer #(
         end
       end
 
-      // Offset frame: the photodiodes are reset just before the frame, so it integrates nothing
+      // Offset frame: the photodiodes are reset 40 ns before the frame and integrate until SMP ends
       StOffDrst: if (last) begin
         state_d = StOffGap;
         cnt_d   = CNT_W'(GAP_CYC - 1);

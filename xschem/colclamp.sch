@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {colclamp: keeps COL above the span's bottom during a read; a dummy follower whose hold is vg} -200 -720 0 0 0.3 0.3 {}
+T {colclamp: keeps COL from falling far below the span during a read; a dummy follower whose hold is vg} -200 -720 0 0 0.3 0.3 {}
 C {iopin.sym} -160 -640 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 -610 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 480 -460 0 0 {name=p3 lab=CSEL}

@@ -16,8 +16,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {Mcol 10/2: 5 uA keeps over-lit reads off
-the buffer's floor (F11); matches Mb} 120 -230 0 0 0.2 0.2 {}
+T {Mcol 10/2: 5 uA lowers the follower's Vgs,
+lifting over-lit reads (F11); matches Mb} 120 -230 0 0 0.2 0.2 {}
 N -100 -200 -20 -200 {lab=NBIAS}
 N 20 -230 20 -280 {lab=COL}
 N 20 -280 400 -280 {lab=COL}

@@ -886,7 +886,8 @@ module sequencer_tb;
     check(ops_seen.size() == mark + 4 && ops_seen[mark] == 5 && ops_seen[mark + 1] == 5 &&
           ops_seen[mark + 2] == 1 && ops_seen[mark + 3] == 7 && last_row == 8, "mixed_reads_in_turn");
 
-    // frame with the offset bit and a window together: the offset frame goes first
+    // frame with the offset bit and a window together: the offset frame is taken, the window
+    // is not; rd stays high, so the window is taken once ready returns
     mark = ops_seen.size();
     @(negedge clk);
     frame  = 1'b1;

@@ -38,9 +38,9 @@ remains. lvlsh: an lv inverter and cross-coupled NANDs on VDDD, so the hv latch'
 make before they break, an hv latch with long PMOS pull-ups, isolating inverters and hv output
 inverters whose low rail is VLO (VAB for DRST, the anti-blooming clamp, and for VRST); it is
 drawn (layout/lvlsh.tcl) and keeps its nodes within 0.11 V of the rails. colclamp: a follower
-matched to the pixel's with its gate at VDD/3, on COL while CSEL or CRST is high, so an over-lit
-read stays off the buffer's floor and the hold reset does not pull COL below ground; it is drawn
-at the column's foot (layout/colclamp.tcl, 20.6 x 46.3 um). colsel:
+matched to the pixel's with its gate at VDD/3, on COL while CSEL or CRST is high, so COL does
+not fall far below the span on an over-lit read and the hold reset does not pull COL below
+ground; it is drawn at the column's foot (layout/colclamp.tcl, 20.6 x 46.3 um). colsel:
 hv transmission gate, drawn (layout/colsel.tcl, 20 x 9 um) with its own Metal3 segment of the
 output bus, so sixteen selects make the bus. core: amp (hv PMOS input pair, Miller Cc with rppd Rz) + colsrc (one hv
 NMOS sink, 5 uA) + the bias diode; it is drawn in Magic (layout/core.tcl) and simulated
@@ -81,7 +81,7 @@ channel's ports below are unchanged.
 | L_RSEL0..L_RSEL15 | in | VDDD | row selects |
 | L_CSEL | in | VDDD | column select |
 | PD0..PD15 | analog | 0-VDD | photodiode nodes (the photodiodes are outside the channel) |
-| OUT | out | about 0.1-1.9 V | buffer output, 5 pF load; the span reads 0.45-1.9 V, and the column clamp holds an over-lit read at 0.12-0.46 V over the corners (settle bench) |
+| OUT | out | about 0.1-1.9 V | buffer output, 5 pF load; the span reads 0.45-1.9 V; an over-lit read at 10 x i_bot gives 0.12-0.46 V over the corners (settle bench), and a brighter pixel takes OUT below that, onto the buffer's floor, at the slow corners |
 
 ## Results
 
@@ -153,10 +153,12 @@ written by `make datasheet` in the same clone from this run and a `make mc` run 
 The read modes run through the whole channel in typ at every corner: a burst of three samples
 80 ns apart, a window of all sixteen rows at 200.4 ns a row (every window read, the dark row
 right after the over-lit one included, lies within 0.24 mV of its final value at its valid and
-settles to 2 mV within 70.7 ns of its row's edge), an offset frame whose holds lie within
-1.002 mV of the dark row's, and a window of seven rows after it. The over-lit read, from dark to a pixel at 10 x i_bot, settles within the settle
-row with OUT at 0.121 V (ss_cold) or above, held there by the column clamp (settle bench of that
-run). The model bench names the read chain's noise by schematic device (at ff_hot_lv: follower
+settles to 2 mV within 70.7 ns of its row's edge), an offset frame, taken in the dark, whose
+holds lie within 1.002 mV of the dark row's, and a window of seven rows after it. The over-lit
+read, from dark to a pixel at 10 x i_bot, settles within the settle row with OUT at 0.121 V
+(ss_cold) or above, held there by the column clamp (settle bench of that run). A brighter
+over-lit pixel leaves OUT on the buffer's floor at the slow corners and settles more slowly. The
+model bench names the read chain's noise by schematic device (at ff_hot_lv: follower
 110 uV at hold, sink with its bias diode 125, buffer 143, select 48, read chain 225 uV, kT/C
 145.5 uV), and a burst read of eight samples gives 70.3 dB there (dr_avg_8_db).
 

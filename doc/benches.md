@@ -311,23 +311,24 @@ words in the flush and the frame. A read from idle, a read asked during a frame 
 during a read each run in turn. In the review's case (frame at 0 ns, row 5 at 60 ns, row 2 at 420
 ns, each held until accepted) row 2 is refused by ready low until row 5 starts, then waits, and all
 three run in turn. A one-cycle rd while ready is low is refused and never served. With frame and rd
-together the frame goes first. Every row decodes to itself. A reset in the middle of SMP with a
-read waiting takes every output low at once, and the flush and a DRST come again before the next
-SMP (design review R1). A read asked at once after a reset while idle waits for the flush. At the
-end no accepted request may be lost, and flush pulses must have been seen in every phase.
+together the frame is taken and the read is not. Every row decodes to itself. A reset in the middle
+of SMP with a read waiting takes every output low at once, and the flush and a DRST come again
+before the next SMP (design review R1). A read asked at once after a reset while idle waits for the
+flush. At the end no accepted request may be lost, and flush pulses must have been seen in every
+phase.
 
-The read modes add their own checks: valid at CSEL + 160 ns and 40 ns wide, a burst's samples
-80 ns apart and exactly as many as asked, a window's rows in order 200 ns apart with 20 ns of
-CSEL alone and no RSEL between them, CSEL's width in each mode, and an offset frame's DRST of
-400 ns with CRST 40 ns after it. The scenarios add bursts of 3, 1 and 8 samples and a count cut to
-8, windows of 5, 16 (wrapping past row 15) and 1 rows, mode 3 read as single, an offset frame from
-idle with exact output words, a frame asked during a burst and during a window, an offset frame
-during a window and a window during it, a single read and a burst during an offset frame, each
-mode asked during each other, an offset frame and a window asked together (the frame goes
-first), and a reset in the middle of a window with a frame waiting (both dropped). Every wait has
-a time-out and a watchdog ends the run at 200 us (the scenarios take about 50 us), so a fault
-fails a named check instead of hanging. The planted faults seq_no_flush, seq_swap_bits and
-seq_window_short (a window one row short) must each give failures above 0.
+The read modes add their own checks: valid at CSEL + 160 ns and 40 ns wide, a burst's samples 80 ns
+apart and exactly as many as asked, a window's rows in order 200 ns apart with 20 ns of CSEL alone
+and no RSEL between them, CSEL's width in each mode, and an offset frame's DRST of 400 ns with CRST
+40 ns after it. The scenarios add bursts of 3, 1 and 8 samples and a count cut to 8, windows of 5,
+16 (wrapping past row 15) and 1 rows, mode 3 read as single, an offset frame from idle with exact
+output words, a frame asked during a burst and during a window, an offset frame during a window and
+a window during it, a single read and a burst during an offset frame, each mode asked during each
+other, an offset frame and a window asked together (the frame is taken, and the window, held on rd,
+is taken after it), and a reset in the middle of a window with a frame waiting (both dropped).
+Every wait has a time-out and a watchdog ends the run at 200 us (the scenarios take about 50 us),
+so a fault fails a named check instead of hanging. The planted faults seq_no_flush, seq_swap_bits
+and seq_window_short (a window one row short) must each give failures above 0.
 
 ## offset
 

@@ -170,10 +170,11 @@ puts a pedestal of -4.5 mV on each hold (smp_pedestal_mv), the same for every pi
 
 ## colclamp
 
-The column clamp keeps COL, and so OUT, above the buffer's floor when a read selects a pixel
-whose hold lies far below the span. It acts as a seventeenth follower on the column. Mcl matches
-the pixel's Msf and Men its row select Msel, so while CSEL is high the clamp behaves like a
-selected pixel whose hold sits at vg. COL then never falls below what a hold at vg would read. A
+The column clamp keeps COL from falling far below the span when a read selects a pixel whose
+hold lies far below it. At the slow corners its level lies below the buffer's floor, so OUT of
+such a read sits on the floor. It acts as a seventeenth follower on the column. Mcl matches the
+pixel's Msf and Men its row select Msel, so while CSEL is high the clamp behaves like a selected
+pixel whose hold sits at vg. COL then never falls below what a hold at vg would read. A
 pixel inside the span holds COL well above that level, and Mcl stays in weak inversion.
 
 | Port | Function |
@@ -190,8 +191,8 @@ pixel inside the span holds COL well above that level, and Mcl stays in weak inv
   hold at ss_cold.
 - vg is a trade. The hv NMOS hands over slowly below threshold (about 46 mV per e-fold at -20 C,
   65 mV at 85 C), so a higher vg pulls on the span-bottom read: at 0.365 VDD it moved 1.6 mV at
-  ss_cold and 2.7 mV at ss_hot. A lower vg leaves COL on the buffer's floor. At VDD/3 the
-  bottom read moves 0.06 mV at ss_cold and 0.29 mV at ss_hot.
+  ss_cold and 2.7 mV at ss_hot. A lower vg lets COL fall further on an over-lit read. At VDD/3
+  the bottom read moves 0.06 mV at ss_cold and 0.29 mV at ss_hot.
 - Men keeps COL at 0 V between reads. A clamp that is always on left COL idling at 0.19 V, and
   every in-span read then moved by 2-5 mV, because the follower's channel charge at the start of
   a read depends on where COL idled.

@@ -41,9 +41,9 @@ source follower and a row select on the follower's drain, all sg13_hv NMOS, and 
 cap_cmim hold capacitor, and its photodiode is the kit's dantenna, drawn in the cell. The
 readout core (cell core) holds the buffer, the column sink and their bias diode. The core, the
 column of sixteen pixels (drawn as one cell and extracted whole), the column select and the
-level shifter are drawn in Magic (layout/), and so is the column clamp, which keeps an over-lit
-read off the buffer's floor and holds the column up through the hold reset. The runs below
-simulate their extractions (capacitance only).
+level shifter are drawn in Magic (layout/), and so is the column clamp, which acts on COL while
+CSEL is high, so COL does not fall far below the span on an over-lit read, and holds the column
+up through the hold reset. The runs below simulate their extractions (capacitance only).
 
 ![Readout core layout](plots/core_layout.png)
 
@@ -83,6 +83,9 @@ The sequencer (rtl/sequencer.sv) drives the L_* inputs. Its host side runs on VD
 | ready | out | High while the one-request slot is free |
 | valid | out | High for 40 ns while OUT holds a settled sample (from CSEL + 160 ns), once per sample |
 
+A frame and a read asked at the same edge take the frame only. The read is not taken and must be
+asked again.
+
 ## Read modes
 
 The pixels' reads are non-destructive, so the host can choose how a request reads them. Mode and
@@ -94,10 +97,12 @@ A burst holds one row and the column select on and strobes valid N times, 80 ns 
 host can average N samples of the settled OUT (Read noise by device gives what that gains). A
 window reads rows addr to addr + C - 1 in turn, wrapping from 15 to 0, under one column select,
 200 ns a row, with no row selected for the first 20 ns of each row. An offset frame resets the
-photodiodes and samples them 40 ns later in a normal frame, so every hold carries a dark signal
-frame's reset levels and sample injection, and a window read then gives each pixel's dark
-offset. The host should average four or more offset frames, each of which brings its own reset
-noise. The frame ends on its usual DRST, so the next integration starts from a reset photodiode.
+photodiodes and runs a normal frame 40 ns later, whose sample ends 480 ns after the reset. The
+photodiodes integrate over those 480 ns, so an offset frame gives each pixel's dark offset only
+when it is taken in the dark: then every hold carries a dark signal frame's reset levels and
+sample injection, and a window read gives each pixel's dark offset. The host should average four
+or more offset frames, each of which brings its own reset noise. The frame ends on its usual
+DRST, so the next integration starts from a reset photodiode.
 
 | Mode | mode, count | Valid pulses | Sample spacing | Read cycle |
 |---|---|---|---|---|
@@ -147,9 +152,8 @@ Every row of the specification's locked limits and the project's own rows (marke
 
 Source names the netlist of the block a row judges. "extracted" is a Magic extraction with
 capacitance only: the whole channel's rows run on the extracted core, column, column select and
-level shifters with the column clamp as a schematic, and the pixel benches on the extracted
-pixel. "model" is the Python read-chain model (lavra/model.py), "RTL" the
-sequencer's own testbench. A stretch row gates nothing. A pending row stands in signoff/pending
+level shifters and column clamp, and the pixel benches on the extracted pixel. "model" is the
+Python read-chain model (lavra/model.py), "RTL" the sequencer's own testbench. A stretch row gates nothing. A pending row stands in signoff/pending
 with its reason and is unmet.
 
 | Row | What | Limit | Worst | At | Source | Status | Run |
@@ -223,7 +227,7 @@ Run C draws 20 mismatch samples at tt. Each sample of the offset bench (benches/
 
 ### Offset frame
 
-An offset frame is a frame with no integration: DRST with its flush, then CRST, SMP and DRST as in any frame. A window read after it gives each pixel path's dark level, which the host subtracts. The offset_frame bench (benches/offset_frame.spice) drives the whole channel from PWL sources through an offset frame, a dark frame and a lit frame, pixel k lit at k/15 of i_bot, and reads all sixteen rows after each frame; run C runs it over its mismatch samples at tt. No transient noise is simulated, so one offset frame stands for the host's average of four, whose reset noise adds in quadrature: about 104 uV at OUT for one frame at tt, 52 uV for the mean of four.
+An offset frame is a frame whose integration is the 480 ns from the end of DRST to the end of SMP: DRST with its flush, then CRST, SMP and DRST as in any frame. Taken in the dark, a window read after it gives each pixel path's dark level, which the host subtracts. The offset_frame bench (benches/offset_frame.spice) drives the whole channel from PWL sources through an offset frame, a dark frame and a lit frame, pixel k lit at k/15 of i_bot, and reads all sixteen rows after each frame; run C runs it over its mismatch samples at tt. No transient noise is simulated, so one offset frame stands for the host's average of four, whose reset noise adds in quadrature: about 104 uV at OUT for one frame at tt, 52 uV for the mean of four.
 
 | Figure | What | Mean | Sigma | Min | Max | Samples |
 |---|---|---|---|---|---|---|
