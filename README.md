@@ -86,16 +86,17 @@ channel's ports below are unchanged.
 ## Results
 
 From `make test` (pytest, then `signoff run` on each drawn cell's configuration and on
-signoff/lavra-scan.toml), run by `.ci/run` on a clean clone of 5defc3b with an empty HOME and
-../shared beside it, 2026-12-24: 30 min 55 s on 8 cores (the aim is 30 minutes; the own rows'
-benches, adc_transfer last among them, ran after the mismatch samples, and 7f16ffe puts the
-longest first; its own clean-clone run shared the machine with the tail of `make mc` for its
-first 7 minutes, so its time is no clean measure). pytest passed
-136 of 136. The drawn cells' configurations (core, colsel, lvlsh, pixel, column, colclamp) each
-end SIGNOFF PASS with zero DRC errors and an LVS match. The channel ends SIGNOFF OPEN: the one
-item that fails, read_spread, stands in signoff/pending, because signoff cannot judge a pixel's
-row on a column extracted whole (its figure is met in read_spread_column). The lock check passed
-in every configuration.
+signoff/lavra-scan.toml), run by `.ci/run` on a clean clone of b23d8bb with an empty HOME and
+../shared beside it, 2026-12-24: 69 min 57 s on 8 cores. The aim is 30 minutes, and the
+clean-clone run of 5defc3b took 30 min 55 s on the machine of the earlier sessions; on this one
+each bench of over 5 s took 1.7-2.6 times its time in that run, and typ at tt ran 30 min 3 s,
+past signoff's default time-out, so the typ bench may run 60 minutes. Each figure in the table
+equals the one it gave before at the digits shown, but for droop_pixel: 0.069 mV here against
+0.068 mV. pytest passed 136 of 136. The drawn cells' configurations (core, colsel, lvlsh, pixel,
+column, colclamp) each end SIGNOFF PASS with zero DRC errors and an LVS match. The channel ends
+SIGNOFF OPEN: the one item that fails, read_spread, stands in signoff/pending, because signoff
+cannot judge a pixel's row on a column extracted whole (its figure is met in
+read_spread_column). The lock check passed in every configuration.
 
 In that run the channel simulates the extracted core, column (sixteen drawn pixels extracted as
 one cell), column select, level shifters and column clamp, C only (Magic 8.3.629). The column
@@ -126,7 +127,7 @@ written by `make datasheet` in the same clone from this run and a `make mc` run 
 | logic_hold_slack: the same | >= 0 ns | 0.125 ns | fast | routed | met |
 | logic_route: violations after detailed routing | 0 | 0 | - | routed | met |
 | pm_core (signoff/core.toml): core alone | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met |
-| droop_pixel (signoff/pixel.toml): pixel alone | <= 2 mV | 0.068 mV | ff_hot | extracted | met |
+| droop_pixel (signoff/pixel.toml): pixel alone | <= 2 mV | 0.069 mV | ff_hot | extracted | met |
 | droop_column (own, signoff/column.toml): span-bottom pixel under two lit neighbours | <= 0.2 mV | 0.108 mV | ff_hot | extracted | met |
 | colclamp_floor (own, signoff/colclamp.toml): COL held by the clamp | >= 0.1 V | 0.102 V | ss_cold | extracted | met |
 | read_spread_column (own): read_spread's figure on the drawn column | <= 1 mV | 0.080 mV | ff_hot | extracted | met |
@@ -171,10 +172,10 @@ area in the pixel's sheet and layout (ktc 202.8 uV at ff_hot); and the hold net 
 pixel's layout (LVS of signoff/pixel.toml).
 
 Wall time of each bench at its slowest corner in that run, from its run folder's file times,
-eight runs sharing the cores: typ 685 s (tt), spread 236 s (tt), settle
-176 s (ss_cold), lag 135 s (ff_hot), adc_transfer 121 s (tt), inl 106 s (tt), stress 99 s (ff_hot at
-3.6 V), flow 91 s, adc_refrow 38 s, model 29 s, lvlsh 19 s, span 16 s, droop 9 s, adc_comparator
-6 s, pm 3 s, power, adc_ramp and adc 2 s, leak and rtl 1 s or less.
+eight runs sharing the cores: typ 1804 s (tt), spread 551 s (ss_cold), settle 413 s (tt),
+adc_transfer 291 s (tt), lag 231 s (ff_hot), inl 228 s (tt), flow 219 s, stress 209 s (ss_cold at
+3.6 V), adc_refrow 96 s, model 64 s, span 34 s, lvlsh 33 s, droop 19 s, adc_comparator 9 s, pm
+5 s, power, adc_ramp and adc 4 s, leak and rtl 1 s or less.
 
 The crossings that the specification's ranges allow beyond the five corners (ss at -20 C and
 3.6 V, sf and fs at -20 C and 3.0 V, passives against transistors) were run once outside CI on

@@ -160,7 +160,7 @@ with its reason and is unmet.
 |---|---|---|---|---|---|---|---|
 | inl | Best-fit INL, hold node to output, over the 0.6 V hold span below the dark level | <= 1 % of span | 0.1966 % of span | ss_hot | extracted | met | A |
 | settle | Read settling from the column-select edge to within 2 mV of final, into 5 pF | <= 150 ns | 68.44 ns | ff_hot | extracted | met | A |
-| read_spread | Spread (max - min) of ten consecutive reads of one pixel | <= 1 mV | - | - | extracted | unmet, not run in this report (pending: tool: the specification's row names the pixel as its cell, and signoff finds no pixel in a bench whose column is the drawn column extracted whole (read_spread, not measured). The project's row read_spread_column judges the same figure, spread.spread_mv, at every corner on that column (0.072 mV at tt, spread bench, 2026-12-23)) | A |
+| read_spread | Spread (max - min) of ten consecutive reads of one pixel | <= 1 mV | - | - | extracted | unmet, not run in this report (pending: tool: the specification's row names the pixel as its cell, and signoff finds no pixel in a bench whose column is the drawn column extracted whole (read_spread, not measured). The project's row read_spread_column judges the same figure, spread.spread_mv, at every corner on that column (0.051 mV at tt and 0.080 mV at ff_hot, clean-clone CI run of 5defc3b, 2026-12-24)) | A |
 | droop | Hold-node droop over 100 us at 85 C, pixel bench | <= 2 mV | 0.068 mV | ff_hot | extracted | met | A |
 | pm | Output amplifier phase margin into 5 pF, unity gain | >= 60 deg | 68.2 deg | ff_hot_lv | extracted | met | A |
 | dr | Read-chain dynamic range: 0.6 V hold span over total rms noise referred to the hold node (model; worst corner) | >= 66 dB | 67 dB | ff_hot_lv | model | met | A |
@@ -176,16 +176,24 @@ with its reason and is unmet.
 | settle_mc | Read settling over mismatch samples | <= 150 ns | 64.55 ns | tt sample 15 | extracted | met | A |
 | inl_stretch (stretch) | Best-fit INL, stretch | <= 0.3 % of span | 0.1966 % of span | ss_hot | extracted | stretch: met | A |
 | dr_stretch (stretch) | Read-chain dynamic range, stretch | >= 70 dB | 67 dB | ff_hot_lv | model | stretch: missed | A |
+| adc_inl (own) | Column ADC: best-fit INL of sixteen 12-bit codes against their COL difference, one conversion on one ramp (the ramp's 0.1 % of the window, the comparator's 1 ns and half a code of quantization) | <= 4.8 codes | 0.528 codes | tt | extracted | met | A |
+| adc_full_scale (own) | Column ADC: a pixel 0.9 V of hold below dark, beyond the window, reads full scale (design review J3) | >= 4095 code | 4095 code | tt | extracted | met | A |
+| adc_conversion_time (own) | Column ADC: a 12-bit conversion from CONV to the count's end (4096 counts at 250 MHz and at most 1 us for the reference, AZ and the pixel) | <= 17.4 us | 17.34 us | tt | extracted | met | A |
+| adc_column_power (own) | Column ADC: a column's comparator power over a 12-bit conversion, worst of sixteen (the column's budget with its latches: 50 uW) | <= 50 uW | 31.39 uW | tt | extracted | met | A |
+| adc_shared_power (own) | Column ADC: the ramp's power with IRAMP over a 12-bit conversion, sixteen columns on it (the shared budget with the counter: 0.6 mW) | <= 0.6 mW | 0.348 mW | tt | extracted | met | A |
+| adc_refrow_margin (own) | Reference row: its COL less a dark pixel's after a flushed frame, at most 4 mV below (the 65 mV step covers 4 sigma of pixel offset) and at most 14 mV above (the 0.64 V window at cap wcs); design review J2, J3 | >= -4 mV, <= 14 mV | 3.88 mV | ff_hot_lv vdd=3.6 | extracted | met | A |
+| adc_refrow_ktc (own) | Reference row: its frozen kT/C over a dark pixel's, from the two holds' capacitances (design review J2: at most half) | <= 0.5 ratio | 0.4512 ratio | ff_hot vdd=3.6 | extracted | met | A |
+| adc_logic (own) | Column ADC logic testbench in Icarus (Gray capture at known counts, both modes, full scale, reset test included): failed checks | <= 0 checks | 0 checks | tt | schematic | met | A |
+| lag (own) | Image lag: hold one frame after a bright frame (4 x i_bot, and over-lit) against a pixel that stayed dark (review of the first cut, F10) | <= 1 mV | 0.004 mV | ff_hot | extracted | met | A |
+| drift (own) | Dark level's drift over 30 frames after the priming frame, max - min of the dark pixel's hold (review of the first cut, F10) | <= 1 mV | 0.048 mV | ss_hot | extracted | met | A |
+| stress_rail (own) | Farthest excursion of any node past either rail over a frame and reads, whole channel (F16) | <= 0.2 V | 0.0853 V | ss_cold vdd=3.6 | extracted | met | A |
+| stress_device (own) | Largest voltage between two terminals of any device over a frame and reads, less VDD (F16) | <= 0.1 V | 0.0906 V | ss_cold vdd=3.6 | extracted | met | A |
 | typ_span (own) | Whole channel: hold span from the dark to the over-lit pixel after a real frame | >= 0.6 V | 1.188 V | tt | extracted | met | A |
 | typ_holds (own) | Whole channel: in-span holds out of order with their photocurrents or closer than 40 mV (design review R1) | <= 0 pixels | 0 pixels | tt | extracted | met | A |
 | span (own) | Hold span where the photodiode first reaches its clamp, over a light sweep through a flushed frame (review of the signed-off channel, F13; the plan's margin: 0.7 V) | >= 0.7 V | 0.7132 V | ss_cold | extracted | met | A |
 | overlight (own) | Lowest PD and hold of a pixel lit at 20 uA from the first frame on (F14: never below -0.1 V) | >= -0.1 V | 0.0489 V | ss_hot | extracted | met | A |
 | read_spread_column (own) | Spread of ten consecutive reads of one pixel, on the drawn column extracted whole | <= 1 mV | 0.0804 mV | ff_hot | extracted | met | A |
 | overlight_read (own) | Settling of the dark read that follows the read of a pixel lit at 20 uA (F14) | <= 150 ns | 72.25 ns | ff_hot | extracted | met | A |
-| stress_rail (own) | Farthest excursion of any node past either rail over a frame and reads, whole channel (F16) | <= 0.2 V | 0.0853 V | ss_cold vdd=3.6 | extracted | met | A |
-| stress_device (own) | Largest voltage between two terminals of any device over a frame and reads, less VDD (F16) | <= 0.1 V | 0.0906 V | ss_cold vdd=3.6 | extracted | met | A |
-| lag (own) | Image lag: hold one frame after a bright frame (4 x i_bot, and over-lit) against a pixel that stayed dark (review of the first cut, F10) | <= 1 mV | 0.004 mV | ff_hot | extracted | met | A |
-| drift (own) | Dark level's drift over 30 frames after the priming frame, max - min of the dark pixel's hold (review of the first cut, F10) | <= 1 mV | 0.048 mV | ss_hot | extracted | met | A |
 | leak (own) | Hold-node leakage through the pixel's own devices, one operating point (design review R4: at most 2 pA at ff_hot) | <= 2000 fA | 23.91 fA | ff_hot | extracted | met | A |
 | ktc (own) | Sampled kT/C noise at hold, the two resets and the sample switch weighted by their charge sharing (the plan's budget: kT/C of 225 fF at 85 C) | <= 148 uV | 145.6 uV | ff_hot | model | met | A |
 | lvlsh (own) | Level-shifting driver: worst edge delay, input at the corner's VDDD (design review R6) | <= 10 ns | 5.222 ns | ss_hot | extracted | met | A |
@@ -204,14 +212,6 @@ with its reason and is unmet.
 | adc_cmp_out_high (own) | Column ADC comparator: OUT after the flip, at the logic's VDDD (1.08 V at its lowest) | >= 1 V | 1.08 V | ss_cold | schematic | met | A |
 | adc_cmp_out_low (own) | Column ADC comparator: OUT from the ramp's step to the flip | >= -0.1 V, <= 0.1 V | 0 V | all 5 | schematic | met | A |
 | adc_cmp_gain_sigma (own) | Column ADC comparator: gain error from C1 against C2 under mismatch, from the delay's trend over the window (the plan's column gain: sigma at most 0.1 %) | <= 0.1 % | 0.04857 % | tt, sigma of 20 samples | schematic | met | A |
-| adc_refrow_margin (own) | Reference row: its COL less a dark pixel's after a flushed frame, at most 4 mV below (the 65 mV step covers 4 sigma of pixel offset) and at most 14 mV above (the 0.64 V window at cap wcs); design review J2, J3 | >= -4 mV, <= 14 mV | 3.88 mV | ff_hot_lv vdd=3.6 | extracted | met | A |
-| adc_refrow_ktc (own) | Reference row: its frozen kT/C over a dark pixel's, from the two holds' capacitances (design review J2: at most half) | <= 0.5 ratio | 0.4512 ratio | ff_hot vdd=3.6 | extracted | met | A |
-| adc_logic (own) | Column ADC logic testbench in Icarus (Gray capture at known counts, both modes, full scale, reset test included): failed checks | <= 0 checks | 0 checks | tt | schematic | met | A |
-| adc_inl (own) | Column ADC: best-fit INL of sixteen 12-bit codes against their COL difference, one conversion on one ramp (the ramp's 0.1 % of the window, the comparator's 1 ns and half a code of quantization) | <= 4.8 codes | 0.528 codes | tt | extracted | met | A |
-| adc_full_scale (own) | Column ADC: a pixel 0.9 V of hold below dark, beyond the window, reads full scale (design review J3) | >= 4095 code | 4095 code | tt | extracted | met | A |
-| adc_conversion_time (own) | Column ADC: a 12-bit conversion from CONV to the count's end (4096 counts at 250 MHz and at most 1 us for the reference, AZ and the pixel) | <= 17.4 us | 17.34 us | tt | extracted | met | A |
-| adc_column_power (own) | Column ADC: a column's comparator power over a 12-bit conversion, worst of sixteen (the column's budget with its latches: 50 uW) | <= 50 uW | 31.39 uW | tt | extracted | met | A |
-| adc_shared_power (own) | Column ADC: the ramp's power with IRAMP over a 12-bit conversion, sixteen columns on it (the shared budget with the counter: 0.6 mW) | <= 0.6 mW | 0.348 mW | tt | extracted | met | A |
 | pm_core | Output amplifier phase margin into 5 pF, unity gain, extracted core alone | >= 60 deg | 68.17 deg | ff_hot_lv | extracted | met | B |
 
 ## Untrimmed offsets and mismatch
@@ -404,6 +404,6 @@ Every figure above names one of these runs. The commit is the tree's at generati
 
 | Run | Command | Configuration | Folder | Verdict | Not applicable | Date | Commit |
 |---|---|---|---|---|---|---|---|
-| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF OPEN | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-24 03:25 UTC | 5defc3b modified |
-| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-24 02:54 UTC | 5defc3b modified |
-| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-24 04:02 UTC | 5defc3b modified |
+| A | `signoff run signoff/lavra-scan.toml` | signoff/lavra-scan.toml | build/signoff/lavra-scan | SIGNOFF OPEN | logic, liberty, arcs, reference, rebuilt, goals | 2026-12-24 18:59 UTC | b23d8bb |
+| B | `signoff run signoff/core.toml` | signoff/core.toml | build/signoff/core | SIGNOFF PASS | lef, rebuilt, goals | 2026-12-24 17:50 UTC | b23d8bb |
+| C | `make mc` | signoff/lavra-scan.toml | build/signoff/mc | none (signoff sim) | - | 2026-12-24 20:23 UTC | b23d8bb |
