@@ -89,7 +89,7 @@ From `make test` (pytest, then `signoff run` on each drawn cell's configuration 
 signoff/lavra-scan.toml), run by `.ci/run` on a clean clone of b23d8bb with an empty HOME and
 ../shared beside it, 2026-12-24: 69 min 57 s on 8 cores. The aim is 30 minutes, and the
 clean-clone run of 5defc3b took 30 min 55 s on the machine of the earlier sessions; on this one
-each bench of over 5 s took 1.7-2.6 times its time in that run, and typ at tt ran 30 min 3 s,
+each bench that ran 9 s or more there took 1.7-2.6 times as long, and typ at tt ran 30 min 3 s,
 past signoff's default time-out, so the typ bench may run 60 minutes. Each figure in the table
 equals the one it gave before at the digits shown, but for droop_pixel: 0.069 mV here against
 0.068 mV. pytest passed 136 of 136. The drawn cells' configurations (core, colsel, lvlsh, pixel,
